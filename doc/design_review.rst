@@ -1,0 +1,208 @@
+Design review findings
+======================
+
+Several rules of the register rail, the spacer generator, the benches and
+the sizing loop of Umdril exist because a design review of the library found
+a case that failed without them. The tables below give each failing case, the
+fix that the library adopted, and the test or run that covers it. When you
+build a part that is marked not built yet, you remove its rows from
+``signoff/pending`` and point the last column at the test that now covers it.
+
+First review
+------------
+
+The cases were worked out on paper and in short schematic-level ngspice runs
+at the typical and slow corners, with 96.6 ps input transitions and 10 fF
+loads. Extracted wiring can only make the delays longer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A rail whose reset path is gated by NSL loses every 0 captured during
+       an all-one sleep. NSL closes the path on the release edge, the keeper
+       drains X back, and Q stays at 1 at every sizing tried.
+     - high
+     - Both write paths are gated by KO and NKO, which change only after the
+       release. NKO comes from the new spgen_x1 output NKOR, and the rail
+       keeps 12 devices.
+     - Not built yet. The spec row ``release`` (``tables.release_failed``)
+       at both corners and the rail study will cover it.
+   * - 2
+     - A fixed KOR lag of 10 ps loses a 1 captured during an all-zero sleep.
+       The lag needed is about 110 ps at the typical corner, 200 ps at the
+       slow corner and about 1 ns with 100 fF on Q.
+     - high
+     - The release is a relative-timing constraint of the rail,
+       characterised at max_capacitance on Q and stated in Liberty.
+       spgen_x1 meets it with a 4-bit stage's load at every corner, and
+       ``kor_lag`` only checks that KOR never leads.
+     - Not built yet. The spec row ``release`` and the arcs check of the
+       register Liberty will cover it.
+   * - 3
+     - A minimum-width start sizing of th22_x1 misses its delay cap, and a
+       faster sizing costs more energy than the start, so the delay row and
+       the 1% saving row cannot both pass. th44_x1 does not even switch.
+     - high
+     - The start sizing scales each stack with its length, and a test shows
+       that it meets the cap and every row before the search starts. Caps
+       follow the kit's reset-edge gate. Per-cell saving rows are stretch
+       rows, and the binding row asks for at least 8 improved cells.
+     - Not built yet. The start-sizing test, the spec row
+       ``improved_cells`` and the per-cell delay rows such as
+       ``th22_x1_delay`` will cover it.
+   * - 4
+     - A loop that judges only the typical delay commits a rail sizing whose
+       release fails at the slow corner. A failed write also looks cheap,
+       because it saves the swing of Q.
+     - high
+     - Every truth-table row at both corners constrains each evaluation. An
+       ngspice error or a measure that does not trigger makes the point
+       infeasible. The final point must pass the cycle and tables benches
+       at both corners, DRC and LVS.
+     - Not built yet. The loop tests and the ``rows`` and tables rows at
+       both corners will cover it.
+   * - 5
+     - CI does not fit its time, because the sizing loop and a transient per
+       table point take over an hour on two cores, and fault builds would
+       run the loop again.
+     - high
+     - The loop runs only as ``make size``, outside CI. All loads of a table
+       run in one transient, one ngspice process per cell and corner, and
+       fault builds call the drawing step directly.
+     - CI keeps the loop out from the start. The measured times in
+       ``runs/ci_time.md`` are not recorded yet.
+   * - 6
+     - A build that writes views in place leaves the rebuilt check nothing
+       to compare, so a stale committed view goes unnoticed.
+     - high
+     - Every build step writes under ``build/``, and ``make update`` copies
+       the views into the committed folders.
+     - signoff's rebuilt check on the CDL, LEF and Verilog views. The
+       Liberty pair is not built yet and comes with the Liberty files.
+   * - 7
+     - Ideal input ramps hide the input charge, so the loop could buy speed
+       with input width at no cost. A fast th22_x1 draws 9.8 fJ more a cycle
+       at its inputs, thirty times a 1% saving.
+     - medium
+     - Inputs are driven through kit buffers on a supply of their own, and
+       their energy is added to the cell's.
+     - Not built yet. The cycle bench ``th22_x1_cycle`` and the C V²
+       comparison test will cover it.
+   * - 8
+     - The ratioed rail fights its keeper for as long as a sleep lasts, so
+       the energy and the saving follow the bench's sleep length.
+     - medium
+     - Each phase lasts 2 ns, and the fight is reported on its own as
+       ``fight_fj_per_ns``.
+     - Not built yet. The cycle benches of mtdreg_x1 and mtdreg2_x1 will
+       print it.
+   * - 9
+     - With a 20 ps time step, ``.meas`` and the numpy integration differ by
+       1.43% on a clean inverter, so the numpy rows fail with no fault.
+     - medium
+     - Every energy bench limits the step to 5 ps.
+     - Not built yet. The numpy test on a plain inverter (below 0.1%) and the
+       ``*_numpy`` rows will cover it.
+   * - 10
+     - The shifted_window fault can pass unnoticed when the window spans
+       whole repeats of the stimulus, and a shift past the end only breaks
+       the measure.
+     - medium
+     - The stimulus has a quiet lead-in and tail with the window's edges in
+       quiet time, and the fault drops a DATA phase and takes in the tail.
+     - Not built yet. The shifted_window fault and the window test will
+       cover it.
+   * - 11
+     - The DATA0 and DATA1 gap of a single-rail cell is zero by construction
+       when the two values are two instances of one netlist swapping roles.
+     - medium
+     - DATA0 and DATA1 reach the same output event through input A and
+       through the last input of the stack.
+     - Not built yet. The ``*_gap`` rows and the gap sign test will cover
+       it.
+   * - 12
+     - Bench figures and locked rows do not match by name, and the cut_ko
+       fault names a row that does not exist.
+     - medium
+     - Bench figures match the locked rows exactly, cut_ko targets
+       ``spec:spacer_hold``, and mtdreg2_x1 is built from the rail's single
+       transistor list.
+     - The figure-name test ``test_locked_figures_are_benched_or_open`` in
+       ``tests/test_pending.py``. The cut_ko fault is not built yet, and
+       signoff's faults check will cover its target.
+
+No case was left without a fix. The 12-device rail stays ratioed, so case 8 is
+measured rather than removed, and a 14-device form may follow as a separate
+cell.
+
+Second review
+-------------
+
+A second pass over the design found five more cases. All of them concern
+parts that are not built yet, so each stands in ``signoff/pending`` under a
+``review:`` key until its part exists. The release order that they protect is
+the one of Side-Channel-Proof Circuit Design for Hardware Security,
+Section 1.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 34 24
+
+   * - No.
+     - Failing case
+     - Rule
+     - Covered by
+   * - S1
+     - The release constraint is stated backwards. The rail needs S0 to fall,
+       or NSL to rise, before KO falls and NKO rises. A non-sequential setup
+       of KO against S0 makes KO the constrained pin, so static timing
+       passes the failing order and flags the correct one.
+     - S0 falling and NSL rising are the constrained pins, each with a
+       non-sequential setup against KO falling and NKO rising. An OpenSTA
+       test shows one order passing and the other failing.
+     - Not built yet. The register Liberty, its OpenSTA test and the arcs
+       check will cover it.
+   * - S2
+     - The registers' cycle-energy gap cannot see unequal rail loads. After
+       alternating spacers each DATA value charges both rails once a cycle,
+       so 10 fF on Q0 and 20 fF on Q1 give 43.2 fJ either way. The DATA edge
+       after an all-zero spacer still draws 14.4 fJ for one value and
+       28.8 fJ for the other.
+     - The register benches also measure each DATA phase and each spacer
+       phase after each kind of spacer. ``gap_pct`` is the largest
+       difference between DATA0 and DATA1 over those phases and the whole
+       cycle, divided by the mean cycle energy.
+     - Not built yet. The ``mtdreg_x1_gap`` and ``mtdreg2_x1_gap`` rows and
+       the gap sign test will cover it.
+   * - S3
+     - The 150 ps delay row of spgen_x1 includes KO to KOR and NKOR, and
+       that lag must exceed the rail's release time at max_capacitance. A
+       tiny max_capacitance on Q would meet both rows at once.
+     - The registers' max_capacitance has a floor taken from the kit's x1
+       cells. The KOR and NKOR lag may move into a cell of its own, which the
+       stage and the tables bench then use.
+     - Not built yet. The register Liberty, the ``spgen_x1_delay`` row and
+       the ``release`` and ``kor_lag`` rows will cover it.
+   * - S4
+     - The rail calls KO = 0 with a sleep asserted illegal, yet spgen_x1
+       creates exactly that state during the KOR lag at every sleep.
+     - KO = 0 with one sleep asserted is legal. Q shows that sleep's spacer
+       and the stored value is lost. The Verilog model, the Liberty, the
+       legal inputs and the sleep-delay bench all state it.
+     - Not built yet. The logic check of mtdreg_x1 and mtdreg2_x1 with
+       these legal inputs and the register cycle benches will cover it.
+   * - S5
+     - The outputs of spgen_x1 are unbalanced. With 10 fF on each output, a
+       cycle that ends in an all-zero spacer charges NSL, NKOR, S0 and KOR
+       (57.6 fJ), and one that ends in an all-one spacer charges NKOR, S1
+       and KOR (43.2 fJ), so the 2% gap row is out of reach.
+     - spgen_x1 gains an output NS0, the complement of S0, loaded like NSL
+       in the benches and the stage.
+     - Not built yet. The ``spgen_x1_gap`` row will cover it.

@@ -1,0 +1,82 @@
+"""Cell template"""
+
+from . import UmdrilError
+
+# GDS layers of the kit (layer, datatype)
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+# Row and site, in nm
+HEIGHT = 3780
+SITE = 480
+RAIL_HALF = 220
+
+# Substrate and well taps, contacted on every site
+TAP_HALF = 150
+TAP_CONTACT_PITCH = 480
+TAP_CONTACT_OFFSET = 240
+PSD_TAP_HALF = 180
+IMPLANT_OVERHANG = 70
+
+# Wells and implants
+NWELL_BOTTOM = 1750
+NWELL_TOP = 4170
+NWELL_OVERHANG = 240
+PSD_BOTTOM = 1760
+PSD_TOP = 3600
+
+# Device rows: NMOS hangs from the gap edge, PMOS stands on it
+NMOS_TOP = 1440
+PMOS_BOTTOM = 2060
+NMOS_FLOOR = 360
+PMOS_CEILING = 3420
+
+# Gate contacts between the rows
+GATE_CONTACT_Y = 1750
+
+# Router tracks that each pin must cross twice
+ROUTER_M1_PITCH_Y = 480
+ROUTER_M2_PITCH_X = 420
+
+
+def check_width(width_nm):
+    """A cell's width must be a whole number of sites."""
+    if width_nm <= 0 or width_nm % SITE:
+        raise UmdrilError(f"cell width {width_nm / 1000:g} um is not a positive multiple of the {SITE / 1000:g} um site")
+    return width_nm
+
+
+def check_rows(rules):
+    """The fixed template heights must keep the rule table's spacings."""
+    problems = []
+    if NMOS_FLOOR < TAP_HALF + rules.nm("Act.b"):
+        problems.append("NMOS floor is too close to the substrate tap (Act.b)")
+    if PMOS_CEILING > HEIGHT - TAP_HALF - rules.nm("Act.b"):
+        problems.append("PMOS ceiling is too close to the well tap (Act.b)")
+    if NWELL_BOTTOM - NMOS_TOP < rules.nm("NW.d"):
+        problems.append("NWell is too close to the NMOS row (NW.d)")
+    if PMOS_BOTTOM - NWELL_BOTTOM < rules.nm("NW.c"):
+        problems.append("NWell encloses the PMOS row by too little (NW.c)")
+    if PMOS_BOTTOM - PSD_BOTTOM < rules.nm("pSD.i"):
+        problems.append("pSD encloses the PMOS gates by too little (pSD.i)")
+    if PSD_BOTTOM - NMOS_TOP < rules.nm("pSD.d"):
+        problems.append("pSD is too close to the NMOS row (pSD.d)")
+    if HEIGHT - TAP_HALF - PSD_TOP < rules.nm("pSD.d1"):
+        problems.append("pSD is too close to the well tap (pSD.d1)")
+    if NWELL_TOP - (HEIGHT + TAP_HALF) < rules.nm("NW.e"):
+        problems.append("NWell encloses the well tap by too little (NW.e)")
+    if PSD_TAP_HALF - TAP_HALF < rules.nm("pSD.c1"):
+        problems.append("pSD encloses the substrate tap by too little (pSD.c1)")
+    if problems:
+        raise UmdrilError("template breaks the rule table: " + "; ".join(problems))
