@@ -343,6 +343,9 @@ def draw(cell, fingers, rules):
         y = cell.tracks[net]
         shapes.append(Shape("Metal2", net, (min(xs) - via // 2 - m2_end, y - m2_half, max(xs) + via // 2 + m2_end, y + m2_half)))
     check_tracks(cell, by_net, lanes, m2_half, rules)
+    for shape in shapes:
+        if shape.layer == "Metal2" and (shape.box[0] < margins["Metal2"] or shape.box[2] > width - margins["Metal2"]):
+            raise UmdrilError(f"{cell.name}: the Metal2 track of {shape.net} comes closer to the cell edge than half of M2.b")
 
     # Rails, taps, wells and implants
     shapes += rails_and_wells(width, rules)
