@@ -135,3 +135,14 @@ def test_bad_input_leaves_nothing(tmp_path, case):
     if case == "nokit":
         assert "nokit" in result.stderr
     assert not out.exists() or not any(path.is_file() for path in out.rglob("*"))
+
+
+def test_metal2_edge_margin():
+    print("checking Metal2 against the cell edges")
+    inside = layout.Shape("Metal2", "Z", (105, 400, 6615, 600))
+    layout.check_edges("cell", [inside], 6720, 105, "Metal2")
+    for box in ((100, 400, 6615, 600), (105, 400, 6620, 600)):
+        with pytest.raises(UmdrilError, match="cell edge"):
+            layout.check_edges("cell", [layout.Shape("Metal2", "Z", box), inside], 6720, 105, "Metal2")
+        with pytest.raises(UmdrilError, match="cell edge"):
+            layout.check_edges("cell", [inside, layout.Shape("Metal2", "Z", box)], 6720, 105, "Metal2")

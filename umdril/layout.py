@@ -343,9 +343,7 @@ def draw(cell, fingers, rules):
         y = cell.tracks[net]
         shapes.append(Shape("Metal2", net, (min(xs) - via // 2 - m2_end, y - m2_half, max(xs) + via // 2 + m2_end, y + m2_half)))
     check_tracks(cell, by_net, lanes, m2_half, rules)
-    for shape in shapes:
-        if shape.layer == "Metal2" and (shape.box[0] < margins["Metal2"] or shape.box[2] > width - margins["Metal2"]):
-            raise UmdrilError(f"{cell.name}: the Metal2 track of {shape.net} comes closer to the cell edge than half of M2.b")
+    check_edges(cell.name, shapes, width, margins["Metal2"], "Metal2")
 
     # Rails, taps, wells and implants
     shapes += rails_and_wells(width, rules)
@@ -419,6 +417,13 @@ def check_tracks(cell, by_net, lanes, m2_half, rules):
             continue
         if lane["y0"] < T.RAIL_HALF + rules.nm("M1.b") or lane["y1"] > T.HEIGHT - T.RAIL_HALF - rules.nm("M1.b"):
             raise UmdrilError(f"{cell.name}: a lane of {lane['net']} comes too close to a rail (M1.b)")
+
+
+def check_edges(name, shapes, width, margin, layer):
+    """Shapes added after compaction must still keep half of their space from both cell edges."""
+    for shape in shapes:
+        if shape.layer == layer and (shape.box[0] < margin or shape.box[2] > width - margin):
+            raise UmdrilError(f"{name}: {layer} of {shape.net} comes within {margin / 1000:g} um of the cell edge")
 
 
 def rails_and_wells(width, rules):
