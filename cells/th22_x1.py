@@ -2,6 +2,13 @@
 
 PORTS = ["A", "B", "Y", "VDD", "VSS"]
 
+# Function as a Liberty statetable: set on two ones, reset on two zeros, else hold
+STATETABLE = ("A B", "IQ", ["H H : - : H", "L L : - : L", "H L : - : N", "L H : - : N"])
+FUNCTION = {"Y": "IQ"}
+
+# Cycle bench: the input that leads each DATA edge, then the one that makes it
+CYCLE = {"data0": ["B", "A"], "data1": ["A", "B"]}
+
 # Transistor list: name, kind, drain, gate, source, group
 DEVICES = [
     ("MN_SA", "n", "m", "A", "VSS", "set"),

@@ -6,7 +6,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import UmdrilError, template
+from . import UmdrilError, logic, template
 
 KINDS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 SUPPLIES = {"n": "VSS", "p": "VDD"}
@@ -38,6 +38,16 @@ class Cell:
     pins: dict
     start: dict
     source: Path
+    function: logic.Function = None
+    cycle: dict = None
+
+    @property
+    def inputs(self):
+        return [port for port in self.ports if port not in ("VDD", "VSS") and port not in self.function.outputs]
+
+    @property
+    def outputs(self):
+        return list(self.function.outputs)
 
 
 def load(name, cells_folder="cells"):
@@ -68,7 +78,20 @@ def load(name, cells_folder="cells"):
     return Cell(name=name, ports=list(module.PORTS), devices=devices, groups=dict(module.START),
                 fingers=dict(getattr(module, "FINGERS", {})), split_nets=set(getattr(module, "SPLIT_NETS", ())),
                 columns=list(module.COLUMNS), tracks={net: to_nm(y, path) for net, y in module.TRACKS.items()},
-                pins=dict(module.PINS), start=dict(module.START), source=path)
+                pins=dict(module.PINS), start=dict(module.START), source=path,
+                function=function_of(module, path), cycle=dict(getattr(module, "CYCLE", {})))
+
+
+def function_of(module, path):
+    """The cell's logic from FUNCTION and, for a cell that holds state, STATETABLE."""
+    if not hasattr(module, "FUNCTION"):
+        raise UmdrilError(f"{path}: missing FUNCTION")
+    outputs = dict(module.FUNCTION)
+    inputs = [port for port in module.PORTS if port not in ("VDD", "VSS") and port not in outputs]
+    try:
+        return logic.Function(inputs, outputs, getattr(module, "STATETABLE", None))
+    except UmdrilError as error:
+        raise UmdrilError(f"{path}: {error}") from None
 
 
 def to_nm(microns, where):

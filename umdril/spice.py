@@ -1,0 +1,135 @@
+"""ngspice runs"""
+
+import math
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import UmdrilError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "umdril.limits.toml"
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
+STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|(\w+)\s*=\s*failed\s*$)", re.I)
+ERROR = re.compile(r"^\s*(?:(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|^Too (?:few|many) parameters for subcircuit|could not find a valid modelname")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, MODELS).is_dir():
+        raise UmdrilError(f"PDK_ROOT ({root or 'unset'}) has no {MODELS}")
+    return Path(root)
+
+
+def corners(path=LIMITS):
+    """The corners of the specification, in its order."""
+    path = Path(path)
+    if not path.is_file():
+        raise UmdrilError(f"{path}: no specification to take the corners from")
+    found = []
+    for entry in tomllib.loads(path.read_text()).get("corner", []):
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise UmdrilError(f"{path}: a [[corner]] lacks name, process, vdd or temp ({error})") from None
+    if not found:
+        raise UmdrilError(f"{path}: no [[corner]]")
+    return found
+
+
+def corner(name, path=LIMITS):
+    for each in corners(path):
+        if each.name == name:
+            return each
+    raise UmdrilError(f"{path}: no corner {name!r}")
+
+
+def header(at):
+    """Model, temperature and supply lines of a corner, as signoff writes them for its own runs."""
+    models = pdk_root() / MODELS
+    return "\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_{at.process}",
+        f".temp {at.temp:g}",
+        f".param vdd={at.vdd:g}",
+    ]) + "\n"
+
+
+def prepare(folder):
+    """Write the folder's .spiceinit (kit device models, one thread) and return the environment for ngspice."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = sorted((pdk_root() / OSDI).glob("*.osdi"))
+    if not osdi:
+        raise UmdrilError(f"{pdk_root() / OSDI}: no compiled device models")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", *(f"osdi '{path}'" for path in osdi)]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in its own folder and return its log. Any ngspice error or failed measure raises."""
+    folder = Path(folder)
+    environment = prepare(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise UmdrilError("ngspice is not on PATH") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    problems = errors(text)
+    if done.returncode != 0:
+        problems.append(f"exit code {done.returncode}")
+    if problems:
+        raise UmdrilError(f"ngspice failed on {path}: {'; '.join(problems[:3])}; see {log}")
+    return text
+
+
+def errors(text):
+    """Lines of a log that make a run worthless, failed measures among them."""
+    found = []
+    for line in text.splitlines():
+        failed = FAILED.match(line)
+        if failed:
+            found.append(f"measure {next(filter(None, failed.groups()))} failed")
+        elif ERROR.search(line):
+            found.append(line.strip()[:200])
+    return found
+
+
+def values(text, names=None):
+    """{name in lower case: value} of the 'name = number' lines of a log. A name asked for and not found raises."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    for key, number in found.items():
+        if not math.isfinite(number):
+            raise UmdrilError(f"ngspice printed {key} = {number}")
+    if names is not None:
+        missing = [key for key in names if key.lower() not in found]
+        if missing:
+            shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
+            raise UmdrilError(f"ngspice printed no value for {shown}")
+    return found
