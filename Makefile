@@ -9,8 +9,8 @@ BUILD := build
 .NOTPARALLEL:
 
 # Build the library from the committed sizing
-all: install layouts extract views
-	@echo "note: liberty and block are not built yet"
+all: install layouts extract liberty views
+	@echo "note: block is not built yet"
 
 # Install the Python packages that the flow and tests import
 # The flow runs from this folder as python3 -m umdril, so the package itself is not installed.
@@ -30,17 +30,22 @@ extract: layouts
 	signoff extract signoff/umdril.toml
 	signoff extract signoff/start.toml
 
+# Characterise the extracted cells at every corner of the specification
+liberty:
+	@echo "==> liberty"
+	$(PYTHON) -m umdril liberty --out $(BUILD)
+
 # Steps not built yet
-liberty block size:
+block size:
 	@echo "$@: not built yet" >&2; exit 1
 
-# Write Verilog views
+# Write Verilog views, with path delays from the typical Liberty
 views:
 	@echo "==> views"
 	$(PYTHON) -m umdril views --out $(BUILD)
 
 # Copy built views into the committed folders
-update: layouts views
+update: extract liberty views
 	@echo "==> update"
 	$(PYTHON) -m umdril update --out $(BUILD)
 

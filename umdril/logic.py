@@ -207,11 +207,12 @@ class Function:
                     queue.append((moved, following))
         return sorted(seen)
 
-    def path(self, goal):
-        """The shortest list of input vectors from all inputs low to the settled (inputs, state) goal."""
-        start = (0,) * len(self.inputs)
-        first = (start, self.settle(start, 0)[0])
-        routes, queue = {first: [start]}, [first]
+    def path(self, goal, start=None):
+        """The shortest list of input vectors from start (default: all inputs low) to the settled (inputs, state) goal."""
+        if start is None:
+            low = (0,) * len(self.inputs)
+            start = (low, self.settle(low, 0)[0])
+        routes, queue = {start: [start[0]]}, [start]
         while queue:
             vector, state = queue.pop(0)
             if (vector, state) == goal:
@@ -222,7 +223,19 @@ class Function:
                 if following is not None and (moved, following) not in routes:
                     routes[moved, following] = routes[vector, state] + [moved]
                     queue.append((moved, following))
-        raise UmdrilError(f"state {goal} can't be reached from all inputs low")
+        raise UmdrilError(f"state {goal} can't be reached from {start}")
+
+    def edges(self, pin):
+        """Every edge of one input from each reachable settled state: (inputs, state, edge, whether an output moves)."""
+        index = self.inputs.index(pin)
+        found = []
+        for vector, state in self.states():
+            _, shown = self.settle(vector, state)
+            moved = tuple(level ^ (at == index) for at, level in enumerate(vector))
+            following, now = self.settle(moved, state)
+            if following is not None:
+                found.append((vector, state, moved[index], now != shown))
+        return found
 
     def arcs(self):
         """Every single-input edge that moves an output, from each reachable state."""
