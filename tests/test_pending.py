@@ -68,15 +68,17 @@ def configured_benches(config, root):
 
 
 def unmeasured(rows, benches, keys):
-    """Return one message for each row whose figure no bench prints and no open item covers."""
+    """Return one message for each row whose figure no bench prints and no open item covers.
+    A row of a bench that is listed as not built yet (plan:bench:NAME) is covered by that item, since signoff
+    takes no open item for a stretch row."""
     problems = []
     for name, figure in rows.items():
         bench, _, value = figure.partition(".")
         if bench in benches:
             if value not in benches[bench]:
                 problems.append(f"{name}: bench {bench} does not print {value}")
-        elif not covers(keys, NAME, "spec", name):
-            problems.append(f"{name}: no [[bench]] {bench} and no open item {NAME}:spec:{name}")
+        elif not covers(keys, NAME, "spec", name) and f"plan:bench:{bench}" not in keys:
+            problems.append(f"{name}: no [[bench]] {bench} and no open item {NAME}:spec:{name} or plan:bench:{bench}")
     return sorted(problems)
 
 
@@ -128,6 +130,18 @@ def test_uncovered_row_fails():
             print(f"rows {list(ordered)}, keys {list(key_order)}: {problems}")
             assert len(problems) == 1
             assert problems[0].startswith("table2:")
+
+
+def test_unbuilt_bench_covers_its_rows():
+    rows = {"th22_x1_saved": "sizing.th22_x1_saved_pct", "table2": "tables.t2_failed"}
+    keys = {"plan:bench:sizing": "no sizing bench yet"}
+
+    # check both orders of the rows
+    for ordered in (rows, dict(reversed(rows.items()))):
+        problems = unmeasured(ordered, {}, keys)
+        print(f"rows {list(ordered)}: {problems}")
+        assert len(problems) == 1 and problems[0].startswith("table2:")
+    assert len(unmeasured(rows, {}, {"plan:bench:sizings": "no sizing bench yet"})) == 2
 
 
 def test_wildcard_matches_only_star():
