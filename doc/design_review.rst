@@ -54,9 +54,11 @@ loads. Extracted wiring can only make the delays longer.
        that it meets the cap and every row before the search starts. Caps
        follow the kit's reset-edge gate. Per-cell saving rows are stretch
        rows, and the binding row asks for at least 8 improved cells.
-     - Not built yet. The start-sizing test, the spec row
-       ``improved_cells`` and the per-cell delay rows such as
-       ``th22_x1_delay`` will cover it.
+     - For th22_x1, ``tests/test_start_sizing.py`` runs the cycle bench on
+       the extracted start sizing at both corners (no row fails, 147.4 ps
+       against 150 ps at the typical corner), and the spec rows
+       ``th22_x1_rows`` and ``th22_x1_delay``. The spec row
+       ``improved_cells`` comes with the sizing loop.
    * - 4
      - A loop that judges only the typical delay commits a rail sizing whose
        release fails at the slow corner. A failed write also looks cheap,
@@ -76,16 +78,16 @@ loads. Extracted wiring can only make the delays longer.
      - The loop runs only as ``make size``, outside CI. All loads of a table
        run in one transient, one ngspice process per cell and corner, and
        fault builds call the drawing step directly.
-     - CI keeps the loop out from the start. The measured times in
-       ``runs/ci_time.md`` are not recorded yet.
+     - CI keeps the loop out, and characterisation runs one ngspice process
+       for each cell and corner. ``runs/ci_time.md`` records the measured
+       times.
    * - 6
      - A build that writes views in place leaves the rebuilt check nothing
        to compare, so a stale committed view goes unnoticed.
      - high
      - Every build step writes under ``build/``, and ``make update`` copies
        the views into the committed folders.
-     - signoff's rebuilt check on the CDL, LEF and Verilog views. The
-       Liberty pair is not built yet and comes with the Liberty files.
+     - signoff's rebuilt check on the CDL, LEF, Liberty and Verilog views.
    * - 7
      - Ideal input ramps hide the input charge, so the loop could buy speed
        with input width at no cost. A fast th22_x1 draws 9.8 fJ more a cycle
@@ -93,8 +95,10 @@ loads. Extracted wiring can only make the delays longer.
      - medium
      - Inputs are driven through kit buffers on a supply of their own, and
        their energy is added to the cell's.
-     - Not built yet. The cycle bench ``th22_x1_cycle`` and the C V²
-       comparison test will cover it.
+     - The cycle bench ``th22_x1_cycle``, and
+       ``test_load_energy_is_c_v_squared`` in ``tests/test_cycle.py``,
+       which adds 100 fF to the output and compares the rise in energy
+       with C V².
    * - 8
      - The ratioed rail fights its keeper for as long as a sleep lasts, so
        the energy and the saving follow the bench's sleep length.
@@ -108,8 +112,8 @@ loads. Extracted wiring can only make the delays longer.
        1.43% on a clean inverter, so the numpy rows fail with no fault.
      - medium
      - Every energy bench limits the step to 5 ps.
-     - Not built yet. The numpy test on a plain inverter (below 0.1%) and the
-       ``*_numpy`` rows will cover it.
+     - The numpy test on the kit's sg13g2_inv_1 in ``tests/test_cycle.py``
+       (0.002%, below 0.1%) and the spec row ``th22_x1_numpy``.
    * - 10
      - The shifted_window fault can pass unnoticed when the window spans
        whole repeats of the stimulus, and a shift past the end only breaks
@@ -117,16 +121,18 @@ loads. Extracted wiring can only make the delays longer.
      - medium
      - The stimulus has a quiet lead-in and tail with the window's edges in
        quiet time, and the fault drops a DATA phase and takes in the tail.
-     - Not built yet. The shifted_window fault and the window test will
-       cover it.
+     - The shifted_window fault, which fails ``th22_x1_numpy`` until the
+       register bench exists, and the window test in ``tests/test_cycle.py``,
+       which checks the change against the tail and first DATA phases.
    * - 11
      - The DATA0 and DATA1 gap of a single-rail cell is zero by construction
        when the two values are two instances of one netlist swapping roles.
      - medium
      - DATA0 and DATA1 reach the same output event through input A and
        through the last input of the stack.
-     - Not built yet. The ``*_gap`` rows and the gap sign test will cover
-       it.
+     - The spec row ``th22_x1_gap`` and the gap sign test in
+       ``tests/test_cycle.py``. th22_x1 misses the row (9.3%) until its
+       stacks are balanced, and signoff/pending lists the miss.
    * - 12
      - Bench figures and locked rows do not match by name, and the cut_ko
        fault names a row that does not exist.
@@ -135,7 +141,8 @@ loads. Extracted wiring can only make the delays longer.
        ``spec:spacer_hold``, and mtdreg2_x1 is built from the rail's single
        transistor list.
      - The figure-name test ``test_locked_figures_are_benched_or_open`` in
-       ``tests/test_pending.py``. The cut_ko fault is not built yet, and
+       ``tests/test_pending.py``, which reads the figures that
+       ``umdril/cycle.py`` lists. The cut_ko fault is not built yet, and
        signoff's faults check will cover its target.
 
 No case was left without a fix. The 12-device rail stays ratioed, so case 8 is
@@ -206,3 +213,77 @@ Section 1.2.
      - spgen_x1 gains an output NS0, the complement of S0, loaded like NSL
        in the benches and the stage.
      - Not built yet. The ``spgen_x1_gap`` row will cover it.
+
+Third review
+------------
+
+A third reading of the revised design, with short schematic-level ngspice
+runs, found four more cases. Each concerns a part that is not built yet or,
+for case T4, a template bound that th22_x1 does not meet yet, and each stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 34 24
+
+   * - No.
+     - Failing case
+     - Rule
+     - Covered by
+   * - T1
+     - signoff's arcs check does not simulate non-sequential constraints, so
+       a release constraint characterised at 10 fF (about 110 ps where about
+       300 ps is needed) would pass CI.
+     - The tables bench checks the Liberty value itself at max_capacitance
+       on Q: each release stores at the stated value and is lost at 70% of
+       it, at each corner.
+     - Not built yet. The spec row ``release_constraint`` will cover it.
+   * - T2
+     - The release race has the least margin at the fast corner, which CI
+       does not run.
+     - The KOR and NKOR lag exceeds the release time by at least 15% at the
+       typical and slow corners until the fast corner is characterised.
+     - Not built yet. The spec row ``kor_margin`` will cover it.
+   * - T3
+     - NS0 alone does not balance spgen_x1 in a stage, because S1 drives no
+       register pin while S0 drives eight.
+     - S1 is loaded like S0, as NS0 is like NSL, in the benches and the
+       stage.
+     - Not built yet. The spec row ``spgen_x1_gap`` and the stage study
+       will cover it.
+   * - T4
+     - A bound of 10 sites contradicts th22_x1's start sizing, whose stacks
+       need two fingers each.
+     - th22_x1 at its start sizing takes at most 12 sites, as the kit's
+       cells with eight fingers in a row do.
+     - th22_x1 takes 14 sites today. The routed-block work redraws it, and
+       ``plan:part:th22_x1_sites`` in signoff/pending lists the miss.
+
+Routing probe
+-------------
+
+A 16-input completion tree of th22_x1, placed and routed with OpenROAD and
+checked with the kit's KLayout deck, found two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 34 24
+
+   * - No.
+     - Failing case
+     - Rule
+     - Covered by
+   * - R1
+     - Via1 cuts in the cell that its LEF did not declare let the router
+       place its own Via1 beside them, and horizontal Metal2 straps blocked
+       the vertical Metal2 tracks.
+     - Cells are wired in poly and Metal1. Metal2 runs only vertically on
+       track, and every Via1 and Metal2 shape is an obstruction in the LEF.
+     - signoff's lef check covers the obstructions. The routed check on the
+       block is not built yet.
+   * - R2
+     - A two-site gap with no filler gives an NW.b error, because the cells'
+       NWell overhangs their edge.
+     - The block is filled with the kit's fill cells, never with decap
+       cells.
+     - Not built yet. signoff's routed check on the block will cover it.

@@ -8,7 +8,7 @@ Each cell sits in the kit's 3.78 um row, abuts the kit's own cells and has the s
 
 | cell | function | inputs | outputs | status |
 |---|---|---|---|---|
-| th22_x1 | C-element, Y rises when A and B are 1 and falls when both are 0 | A B | Y | drawn, signed off for drc, abutment, lvs, pex, lef, original and logic |
+| th22_x1 | C-element, Y rises when A and B are 1 and falls when both are 0 | A B | Y | drawn and characterised at both corners; signed off except for its gap row and the routed block |
 | th22_x2 | th22_x1 with twice the output drive | A B | Y | not built yet |
 | th22r_x1 | th22_x1 with an active-high reset to 0 | A B RST | Y | not built yet |
 | th22n_x1 | inverting C-element, makes ko from a completion tree | A B | YN | not built yet |
@@ -30,16 +30,18 @@ While S is 1, the output of a gate with the s suffix is 0. These gates have no h
 |---|---|
 | cdl/ | netlists of the cells (committed) |
 | lef/ | abstracts for place and route (committed) |
-| verilog/ | functional models of the cells (committed) |
-| lib/ | Liberty at each corner, once characterisation is built |
+| verilog/ | functional models of the cells with path delays (committed) |
+| lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C (committed) |
 | doc/datasheets/ | one-page datasheets, once characterisation is built |
 | build/ | everything the flow builds, including layouts, extracted netlists and sign-off reports |
 | rules/sg13g2.toml | the kit's design rules that the generator draws from |
 | cells/ | one generator source for each cell |
 | sizing/ | the committed device sizes of each cell |
 | models/ | the Verilog function of each cell |
+| umdril/ | the flow: generator, characteriser, Liberty and Verilog writers, and the cycle bench |
+| tests/ | pytest tests, with test inputs in tests/cases/ and fault patches in tests/faults/ |
 
-The committed views in cdl/, lef/ and verilog/ are copies of the ones under build/. After you change a cell, run `make update` to copy them over, and commit the result. Sign-off compares the committed views with the ones just built.
+The committed views in cdl/, lef/, lib/ and verilog/ are copies of the ones under build/. After you change a cell, run `make update` to copy them over, and commit the result. Sign-off compares the committed views with the ones just built.
 
 ## Building the library
 
@@ -50,7 +52,7 @@ make
 make test
 ```
 
-`make` installs the Python packages that the flow and the tests import (klayout, numpy and pytest) into the Python that the Makefile uses, then draws every cell from the committed sizing, extracts the layouts and writes the Verilog views. The drawn layouts go to build/gds/, the netlists to build/cdl/, the abstracts to build/lef/ and the extracted netlists to build/extracted/. The start sizing is drawn beside the final one under build/start/. `make test` does the same, then runs pytest and `signoff run signoff/umdril.toml`. It fails when either of them fails.
+`make` installs the Python packages that the flow and the tests import (klayout, numpy and pytest) into the Python that the Makefile uses, then draws every cell from the committed sizing, extracts the layouts, characterises them and writes the Verilog views. The drawn layouts go to build/gds/, the netlists to build/cdl/, the abstracts to build/lef/, the extracted netlists to build/extracted/, the Liberty files to build/lib/ and the Verilog views to build/verilog/. The start sizing is drawn beside the final one under build/start/. `make test` does the same, then runs pytest and `signoff run signoff/umdril.toml`. It fails when either of them fails. `.ci/run` runs `make test` from an empty home folder and prints signoff/pending at the end.
 
 You can also run the steps one at a time.
 
@@ -59,25 +61,76 @@ You can also run the steps one at a time.
 | `make install` | installs klayout, numpy and pytest. The flow itself runs from the checkout as `python3 -m umdril` |
 | `make layouts` | draws every cell into build/ |
 | `make extract` | draws, then extracts the final and the start sizing |
-| `make views` | writes build/verilog/ from models/ |
-| `make update` | draws, writes the views and copies them into cdl/, lef/ and verilog/ |
+| `make liberty` | characterises every extracted cell at every corner of the specification into build/lib/ |
+| `make views` | writes build/verilog/ from models/, with path delays from the typical Liberty |
+| `make update` | draws, extracts, characterises, writes the views and copies them into cdl/, lef/, lib/ and verilog/ |
 | `make signoff` | runs `signoff run signoff/umdril.toml` |
 | `make clean` | removes build/ |
 
-`make liberty`, `make block` and `make size` are not built yet. Each of them says so and fails, so that no step claims a view it does not make.
+`make block` and `make size` are not built yet. Each of them says so and fails, so that no step claims a view it does not make.
+
+## Characterisation
+
+`make liberty` characterises each cell from build/extracted/CELL.spice, the netlist that `signoff extract` writes and that signoff simulates again. Each cell and corner is one ngspice process with one thread, and as many run at once as `nproc` allows. Within a process, one transient runs for each input transition of the index. It holds a copy of the cell for every related pin and every load, each on its own supply. The arcs, the states that lead to them and the side states all come from the cell's function in cells/CELL.py, so no cell needs code of its own.
+
+| item | method |
+|---|---|
+| input transition index | the kit's, 0.0186 to 2.5074 ns |
+| load index | the kit's, 0.001 to 0.3 pF, with the 10 fF reference load added. max_capacitance is 0.3 pF |
+| input edge | a straight ramp, whose 20% to 80% time is the index value |
+| delay and slew | 50% of the input to 50% of the output, and 20% to 80% of the output |
+| side states | every reachable state in which the edge moves the output. Where an edge has more than one, each gets a table under `when`, and the table with no condition holds the slowest |
+| state | a `statetable` group, read by OpenSTA, Yosys and signoff |
+| output internal power | energy from the cell's supply over the event, less the standing leakage. A rising output's table is also less the load's C V², so rise plus fall is the energy beyond C V² |
+| input internal power | the mean supply energy of the input's edges that move no output |
+| pin capacitance | charge from the input's source over the swing, at 96.6 ps and the lightest load |
+| leakage | the supply's power at the operating point of every reachable state, and their mean as cell_leakage_power |
+
+Before a value is taken, every output is checked to have settled within 5% of the rail that the function gives, at the end of every event. An output that has not settled, an ngspice error, or a measure that does not trigger stops the step, and no Liberty file is written. The Verilog views take their path delays from the typical Liberty at 96.6 ps and 10 fF.
+
+In the run on the project's build machine (commit 6b865a9, 8 cores), th22_x1 took 48 s at both corners together, one process for each. signoff's arcs check found every table it simulated again within its 5% or 2 ps.
+
+## Cycle bench
+
+The cycle bench (`python3 -m umdril.cycle CELL`) measures a cell's truth-table rows, its delay and its energy per DATA-NULL cycle. signoff runs it as the bench CELL_cycle at both corners, on the extracted netlist. It runs a quiet lead-in phase, four DATA-NULL cycles (DATA0 and DATA1 after each kind of spacer) and a quiet tail. Each phase lasts 2 ns and the time step is at most 5 ps. DATA0 is the output event reached through input A (A switches last), and DATA1 the same event reached through the cell's last input. CYCLE in cells/CELL.py gives the order of the inputs.
+
+Each input is driven by the kit's sg13g2_buf_1 on a supply of its own, with a trim capacitor that is set inside the same ngspice run so that the mean of the rising and falling 20% to 80% transitions at the pin is 96.6 ps. A twin buffer with the same trim capacitor and no cell runs beside it, and its energy is taken off, so the energy added to the cell's is what its inputs draw. Every output carries 10 fF.
+
+| figure | meaning |
+|---|---|
+| rows_failed | rows of the cell's function not shown within 10% of a rail at the end of a settled interval, or never visited |
+| delay_ps | the worst delay, from 50% of the input edge that the function says moves the output to 50% of the output |
+| energy_fj | the mean energy per cycle from VDD and the input drivers, by `.meas` integration over the four cycles |
+| energy0_fj, energy1_fj | the same for the DATA0 and DATA1 cycles |
+| gap_pct | the largest DATA0-DATA1 difference, over the whole cycle and over each DATA and spacer phase, over energy_fj |
+| numpy_pct | the difference between the `.meas` energy and a numpy integration of the saved supply currents, over a window found from the input crossings in the waveform |
+
+You can run a kit cell through the same bench by giving its function, for example `python3 -m umdril.cycle sg13g2_and2_1 --function X=A*B --cycle data0=B,A --cycle data1=A,B --netlist build/extracted/sg13g2_and2_1.spice --corner typ_1p20V_25C --folder build/runs/and2`. `signoff extract signoff/umdril.toml sg13g2_and2_1` writes that netlist.
+
+The figures below come from `signoff run` on commit 6b865a9 at the typical corner (1.2 V, 25 C) and 10 fF, with sg13g2_and2_1 run through the same bench on its extracted netlist.
+
+| figure | th22_x1 | limit | sg13g2_and2_1 |
+|---|---|---|---|
+| delay_ps | 147.4 | at most 150 | 130.6 |
+| energy_fj | 32.74 | | 16.76 |
+| gap_pct | 9.31 | at most 2 (not met) | 3.74 |
+| numpy_pct | 0.008 | at most 1 | 0.003 |
+
+The gap of th22_x1 misses its row because B sits next to the output node in both fingers of each stack, so a cycle in which B arrives last draws 2.1 fJ more. The stacks are balanced together with the routed block. The rising edges of sg13g2_buf_1 reach the pins at 107 to 119 ps and the falling edges at 81 to 86 ps, so delay_ps reads up to 12% above the Liberty table at a straight 96.6 ps ramp. Both misses stand in signoff/pending.
 
 ## Tools you need
 
 | tool | used for |
 |---|---|
 | `signoff` | the machine's sign-off command, which judges the drawn cells and runs extraction and the benches |
-| ngspice | simulation of the benches and, later, characterisation |
+| ngspice | characterisation and the benches, with the kit's compiled device models |
+| OpenSTA and Yosys | reading the Liberty files in signoff's liberty check |
 | Magic | parasitic extraction through `signoff extract` |
 | netgen | netlist comparison during sign-off |
 | KLayout | the kit's DRC decks, and the `klayout` Python module that draws the cells |
 | IHP SG13G2 kit | installed as ihp-sg13g2 under `$PDK_ROOT` |
 
-The Python dependencies are klayout and numpy, with pytest for the tests. scipy is needed only by the sizing loop. It is listed as the package's `size` extra, and `make` and `make test` leave it out.
+The Python dependencies are klayout and numpy, with pytest for the tests. scipy is needed only by the sizing loop, which is not built yet. It is listed as the package's `size` extra, and `make` and `make test` leave it out.
 
 Only a last line of `SIGNOFF PASS` means that the library is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands as an open item in signoff/pending, and the command still exits 0. `SIGNOFF FAIL` exits 1.
 
