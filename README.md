@@ -8,7 +8,7 @@ Each cell sits in the kit's 3.78 um row, abuts the kit's own cells and has the s
 
 | cell | function | inputs | outputs | status |
 |---|---|---|---|---|
-| th22_x1 | C-element, Y rises when A and B are 1 and falls when both are 0 | A B | Y | drawn and characterised at both corners; signed off except for its gap row and the routed block |
+| th22_x1 | C-element, Y rises when A and B are 1 and falls when both are 0 | A B | Y | drawn and characterised at both corners. Its gap row, its site count, its sizing rows and the routed block are open (signoff/pending) |
 | th22_x2 | th22_x1 with twice the output drive | A B | Y | not built yet |
 | th22r_x1 | th22_x1 with an active-high reset to 0 | A B RST | Y | not built yet |
 | th22n_x1 | inverting C-element, makes ko from a completion tree | A B | YN | not built yet |
@@ -18,7 +18,7 @@ Each cell sits in the kit's 3.78 um row, abuts the kit's own cells and has the s
 | th33s_x1 | TH33 (ABC) with sleep to 0 | A B C S | Y | not built yet |
 | mtdreg_x1 | sleepable register rail with ko gating | D KO NKO S0 NSL | Q | not built yet |
 | mtdreg2_x1 | dual-rail register bit made of two mirrored rails | D0 D1 KO NKO S0 NSL | Q0 Q1 | not built yet |
-| spgen_x1 | spacer generator that remembers the previous spacer | KO RST | S0 S1 NSL KOR NKOR | not built yet |
+| spgen_x1 | spacer generator that remembers the previous spacer | KO RST | S0 NS0 S1 NSL KOR NKOR | not built yet |
 
 th22_x1 is 14 sites wide (6.72 um by 3.78 um, 25.40 um2, as `signoff run` reports it), against 9.07 um2 for the kit's sg13g2_and2_1. Its set and reset stacks are twice the kit's x1 widths and take two fingers each, so the cell holds 16 drawn transistors for its 12 devices. Wiring inside the cell uses Metal1 and Metal2, and doc/cell_template.md describes the template.
 
@@ -88,7 +88,7 @@ You can also run the steps one at a time.
 
 Before a value is taken, every output is checked to have settled within 5% of the rail that the function gives, at the end of every event. An output that has not settled, an ngspice error, or a measure that does not trigger stops the step, and no Liberty file is written. The Verilog views take their path delays from the typical Liberty at 96.6 ps and 10 fF.
 
-In the run on the project's build machine (commit 6b865a9, 8 cores), th22_x1 took 48 s at both corners together, one process for each. signoff's arcs check found every table it simulated again within its 5% or 2 ps.
+In the CI run of commit 6b865a9 on 8 cores, characterisation of th22_x1 took 51 s for both corners together, one process for each. In that run signoff's arcs check passed all 34 items it simulated, and the largest delay or slew error was 0.4% (typical corner) and 0.3% (slow corner), against the 5% or 2 ps allowed.
 
 ## Cycle bench
 
@@ -107,7 +107,7 @@ Each input is driven by the kit's sg13g2_buf_1 on a supply of its own, with a tr
 
 You can run a kit cell through the same bench by giving its function, for example `python3 -m umdril.cycle sg13g2_and2_1 --function X=A*B --cycle data0=B,A --cycle data1=A,B --netlist build/extracted/sg13g2_and2_1.spice --corner typ_1p20V_25C --folder build/runs/and2`. `signoff extract signoff/umdril.toml sg13g2_and2_1` writes that netlist.
 
-The figures below come from `signoff run` on commit 6b865a9 at the typical corner (1.2 V, 25 C) and 10 fF, with sg13g2_and2_1 run through the same bench on its extracted netlist.
+The th22_x1 figures below come from `signoff run` in the CI run of commit 6b865a9, at the typical corner (1.2 V, 25 C) and 10 fF. The sg13g2_and2_1 figures come from the same bench, run from the command line above on the same commit.
 
 | figure | th22_x1 | limit | sg13g2_and2_1 |
 |---|---|---|---|
