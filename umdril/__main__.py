@@ -106,7 +106,7 @@ def liberty(arguments):
         if not path.is_file():
             raise UmdrilError(f"{path}: no LEF to take the area from; run make layouts")
         areas[name] = liberty_writer.lef_area(path.read_text(), path)
-    results = characterise.run(names, out / "extracted", corner_names, out, arguments.cells_folder)
+    results = characterise.run(list(descriptions.values()), out / "extracted", corner_names, out)
     files = {}
     for corner_name in corner_names:
         chosen = [result for corner, _, result in results if corner == corner_name]

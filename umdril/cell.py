@@ -43,7 +43,7 @@ class Cell:
 
     @property
     def inputs(self):
-        return [port for port in self.ports if port not in ("VDD", "VSS") and port not in self.function.outputs]
+        return list(self.function.inputs)
 
     @property
     def outputs(self):

@@ -8,13 +8,17 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import UmdrilError, cell as cells, spice
+from . import UmdrilError, spice
+
+# Reference point of the benches and the Verilog delays: the kit's index transition and the bench load, ns and pF
+REFERENCE_SLEW = 0.0966
+REFERENCE_LOAD = 0.01
 
 # Kit's input transition index, ns
-SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+SLEWS = (0.0186, REFERENCE_SLEW, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 
-# Kit's load index with the 10 fF reference load added, pF
-LOADS = (0.001, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+# Kit's load index with the reference load added, pF
+LOADS = (0.001, REFERENCE_LOAD, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
 # Straight ramp: the stated transition is 20% to 80% of the swing
 RAMP = 1 / 0.6
@@ -299,13 +303,13 @@ def workers():
         return os.cpu_count() or 1
 
 
-def run(names, netlists, corner_names, out, cells_folder="cells"):
-    """Characterise each cell at each corner, one ngspice process each, and write build/char/CORNER/CELL.json."""
+def run(descriptions, netlists, corner_names, out):
+    """Characterise each cell at each corner, one ngspice process each; returns (corner, cell, figures) for each."""
     jobs = []
     for corner_name in corner_names:
         corner = spice.corner(corner_name)
-        for name in names:
-            jobs.append((cells.load(name, cells_folder), Path(netlists) / f"{name}.spice", corner))
+        for description in descriptions:
+            jobs.append((description, Path(netlists) / f"{description.name}.spice", corner))
 
     def one(job):
         description, netlist, corner = job

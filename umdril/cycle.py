@@ -9,14 +9,14 @@ from pathlib import Path
 
 import numpy
 
-from . import UmdrilError, cell as cells, logic, spice
+from . import UmdrilError, cell as cells, characterise, logic, spice
 
 FIGURES = ("rows_failed", "delay_ps", "energy_fj", "energy0_fj", "energy1_fj", "gap_pct", "numpy_pct")
 
 # Reference point of every bench
 PHASE_NS = 2.0
-LOAD_FF = 10.0
-TRANSITION_PS = 96.6
+LOAD_FF = round(characterise.REFERENCE_LOAD * 1e3, 3)
+TRANSITION_PS = round(characterise.REFERENCE_SLEW * 1e3, 3)
 MAX_STEP_PS = 5.0
 DELAY_SHARE = 0.5
 SETTLED = 0.1

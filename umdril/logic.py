@@ -190,40 +190,36 @@ class Function:
             levels[self.table.node] = state
         return state, tuple(expression(levels) for expression in self.outputs.values())
 
-    def states(self):
-        """Every settled (inputs, state) that can be reached from all inputs low."""
-        start = (0,) * len(self.inputs)
-        state, _ = self.settle(start, 0)
-        if state is None:
-            raise UmdrilError("the function has no state with every input low")
-        seen, queue = {(start, state)}, [(start, state)]
-        while queue:
-            vector, state = queue.pop(0)
-            for index in range(len(self.inputs)):
-                moved = tuple(level ^ (at == index) for at, level in enumerate(vector))
-                following, _ = self.settle(moved, state)
-                if following is not None and (moved, following) not in seen:
-                    seen.add((moved, following))
-                    queue.append((moved, following))
-        return sorted(seen)
-
-    def path(self, goal, start=None):
-        """The shortest list of input vectors from start (default: all inputs low) to the settled (inputs, state) goal."""
+    def _routes(self, start=None):
+        """{settled (inputs, state): shortest list of input vectors to it} over every state reachable from start
+        (default: all inputs low)."""
         if start is None:
             low = (0,) * len(self.inputs)
-            start = (low, self.settle(low, 0)[0])
+            state, _ = self.settle(low, 0)
+            if state is None:
+                raise UmdrilError("the function has no state with every input low")
+            start = (low, state)
         routes, queue = {start: [start[0]]}, [start]
         while queue:
             vector, state = queue.pop(0)
-            if (vector, state) == goal:
-                return routes[goal]
             for index in range(len(self.inputs)):
                 moved = tuple(level ^ (at == index) for at, level in enumerate(vector))
                 following, _ = self.settle(moved, state)
                 if following is not None and (moved, following) not in routes:
                     routes[moved, following] = routes[vector, state] + [moved]
                     queue.append((moved, following))
-        raise UmdrilError(f"state {goal} can't be reached from {start}")
+        return routes
+
+    def states(self):
+        """Every settled (inputs, state) that can be reached from all inputs low."""
+        return sorted(self._routes())
+
+    def path(self, goal, start=None):
+        """The shortest list of input vectors from start (default: all inputs low) to the settled (inputs, state) goal."""
+        routes = self._routes(start)
+        if goal not in routes:
+            raise UmdrilError(f"state {goal} can't be reached from {start or 'all inputs low'}")
+        return routes[goal]
 
     def edges(self, pin):
         """Every edge of one input from each reachable settled state: (inputs, state, edge, whether an output moves)."""

@@ -3,10 +3,7 @@
 import re
 
 from . import UmdrilError, liberty
-
-# Reference point of every delay in the views: the kit's input transition index value and the bench load
-REFERENCE_SLEW = 0.0966
-REFERENCE_LOAD = 0.01
+from .characterise import REFERENCE_LOAD, REFERENCE_SLEW
 
 
 def path_delays(library, cell, where):
