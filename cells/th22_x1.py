@@ -10,25 +10,29 @@ FUNCTION = {"Y": "IQ"}
 CYCLE = {"data0": ["B", "A"], "data1": ["A", "B"]}
 
 # Transistor list: name, kind, drain, gate, source, group
+# Stacks are listed from Z to the supply. The keeper of Z is split into one series
+# branch per input (Z, input, Y, supply), so that neither inner node needs a contact.
 DEVICES = [
-    ("MN_SA", "n", "m", "A", "VSS", "set"),
-    ("MN_SB", "n", "Z", "B", "m", "set"),
-    ("MP_RA", "p", "mp", "A", "VDD", "reset"),
-    ("MP_RB", "p", "Z", "B", "mp", "reset"),
-    ("MN_HY", "n", "Z", "Y", "h", "hold_n"),
-    ("MN_HA", "n", "h", "A", "VSS", "hold_n"),
-    ("MN_HB", "n", "h", "B", "VSS", "hold_n"),
-    ("MP_HY", "p", "Z", "Y", "hp", "hold_p"),
-    ("MP_HA", "p", "hp", "A", "VDD", "hold_p"),
-    ("MP_HB", "p", "hp", "B", "VDD", "hold_p"),
+    ("MN_S1", "n", "Z", "B", "m", "set"),
+    ("MN_S0", "n", "m", "A", "VSS", "set"),
+    ("MP_S1", "p", "Z", "B", "mp", "reset"),
+    ("MP_S0", "p", "mp", "A", "VDD", "reset"),
+    ("MN_KA", "n", "Z", "A", "ha", "hold_n"),
+    ("MN_KYA", "n", "ha", "Y", "VSS", "hold_n"),
+    ("MN_KB", "n", "Z", "B", "hb", "hold_n"),
+    ("MN_KYB", "n", "hb", "Y", "VSS", "hold_n"),
+    ("MP_KA", "p", "Z", "A", "hpa", "hold_p"),
+    ("MP_KYA", "p", "hpa", "Y", "VDD", "hold_p"),
+    ("MP_KB", "p", "Z", "B", "hpb", "hold_p"),
+    ("MP_KYB", "p", "hpb", "Y", "VDD", "hold_p"),
     ("MN_O", "n", "Y", "Z", "VSS", "out_n"),
     ("MP_O", "p", "Y", "Z", "VDD", "out_p"),
 ]
 
 # Start sizing, (width, length) in um
 # The set and reset stacks are two deep, so they take twice the kit's x1 widths.
-# The hold branches act as the keeper of Z: the narrowest diffusion that takes a
-# contact (Cnt.a plus two Cnt.c) with a doubled channel.
+# The keeper branches are the narrowest diffusion that takes a contact (Cnt.a plus
+# two Cnt.c) with a doubled channel.
 START = {
     "set": (1.48, 0.13),
     "reset": (2.24, 0.13),
@@ -38,37 +42,35 @@ START = {
     "out_p": (1.12, 0.13),
 }
 
-# The stacks don't fit one finger in the row, so each is drawn as two mirrored
-# stacks, each with its own inner node
+# The stacks don't fit one finger in the row, so each is drawn as two fingers with
+# its own inner node; the second finger takes A next to Z, the first B
 FINGERS = {"set": 2, "reset": 2}
 SPLIT_NETS = {"m", "mp"}
 
-# Gate columns, NMOS over PMOS, left to right; "|" breaks the diffusion
+# Gate columns c0 to c8, NMOS over PMOS, left to right, between regions r0 to r9
+# (gates Z, Y, A, A, B, A, B, B, Y)
 COLUMNS = [
-    ("MN_SB.1", "MP_RB.1"),
-    ("MN_SA.1", "MP_RA.1"),
-    ("MN_SA.0", "MP_RA.0"),
-    ("MN_SB.0", "MP_RB.0"),
-    ("MN_HY", "MP_HY"),
-    ("MN_HA", "MP_HA"),
-    ("MN_HB", "MP_HB"),
-    "|",
     ("MN_O", "MP_O"),
+    ("MN_KYA", "MP_KYA"),
+    ("MN_KA", "MP_KA"),
+    ("MN_S1.1", "MP_S1.1"),
+    ("MN_S0.1", "MP_S0.1"),
+    ("MN_S0.0", "MP_S0.0"),
+    ("MN_S1.0", "MP_S1.0"),
+    ("MN_KB", "MP_KB"),
+    ("MN_KYB", "MP_KYB"),
 ]
 
-# Metal2 track of each net that joins several terminals, y in um
-TRACKS = {
-    "Z": 0.545,
-    "h": 0.955,
-    "A": 1.365,
-    "B": 2.185,
-    "hp": 2.595,
-    "Y": 3.005,
+# Metal1 paths through region or column points on the template's tracks;
+# c3> puts column c3's gate contact on its right-hand side
+WIRES = {
+    "Y": [["r0.T1", "r0.P3"], ["r0.G2", "c1<.G2"], ["r0.P2", "c8>.P2", "c8>.G2"]],
+    "Z": [["c0>.G1", "c0>.T2", "r7.T2"], ["r3.T2", "r3.P1", "r7.P1"]],
+    "A": [["c3>.G1", "c5<.G1"]],
+    "B": [["c4>.G2", "c6>.G2"]],
+    "VSS": [["r1.T1", "r1.VSS"], ["r5.T1", "r5.VSS"], ["r9.T2", "r9.VSS"]],
+    "VDD": [["r1.P3", "r1.VDD"], ["r5.P3", "r5.VDD"], ["r9.P1", "r9.VDD"]],
 }
 
-# Terminal that carries each signal pin: (column or region, segment, index)
-PINS = {
-    "A": ("column", 0, 2),
-    "B": ("column", 0, 3),
-    "Y": ("region", 1, 1),
-}
+# Poly joining neighbouring gates of one net in the gap, at a gate track's height
+BARS = [("c2", "c3", "G1"), ("c6", "c7", "G2")]

@@ -131,8 +131,9 @@ loads. Extracted wiring can only make the delays longer.
      - DATA0 and DATA1 reach the same output event through input A and
        through the last input of the stack.
      - The spec row ``th22_x1_gap`` and the gap sign test in
-       ``tests/test_cycle.py``. th22_x1 misses the row (9.3%) until its
-       stacks are balanced, and signoff/pending lists the miss.
+       ``tests/test_cycle.py``. th22_x1 missed the row (9.3%) until its
+       stacks were balanced, and meets it since (0.28% at the typical
+       corner).
    * - 12
      - Bench figures and locked rows do not match by name, and the cut_ko
        fault names a row that does not exist.
@@ -218,9 +219,9 @@ Third review
 ------------
 
 A third reading of the revised design, with short schematic-level ngspice
-runs, found four more cases. Each concerns a part that is not built yet or,
-for case T4, a template bound that th22_x1 does not meet yet, and each stands
-in ``signoff/pending``.
+runs, found four more cases. T1 to T3 concern parts that are not built yet,
+and each stands in ``signoff/pending``. T4 is a template bound that th22_x1
+now meets.
 
 .. list-table::
    :header-rows: 1
@@ -256,8 +257,8 @@ in ``signoff/pending``.
        need two fingers each.
      - th22_x1 at its start sizing takes at most 12 sites, as the kit's
        cells with eight fingers in a row do.
-     - th22_x1 takes 14 sites today. The routed-block work redraws it, and
-       ``plan:part:th22_x1_sites`` in signoff/pending lists the miss.
+     - The redrawn th22_x1 takes 11 sites (14 before), and
+       ``tests/test_wiring.py`` fails above 12.
 
 Routing probe
 -------------
@@ -279,11 +280,13 @@ checked with the kit's KLayout deck, found two more cases.
        the vertical Metal2 tracks.
      - Cells are wired in poly and Metal1. Metal2 runs only vertically on
        track, and every Via1 and Metal2 shape is an obstruction in the LEF.
-     - signoff's lef check covers the obstructions. The routed check on the
-       block is not built yet.
+     - The generator's wiring checks and their tests in
+       ``tests/test_wiring.py``, and signoff's routed check on the block,
+       which passes with the redrawn th22_x1 and found 7 Via1 markers with
+       the old one.
    * - R2
      - A two-site gap with no filler gives an NW.b error, because the cells'
        NWell overhangs their edge.
      - The block is filled with the kit's fill cells, never with decap
        cells.
-     - Not built yet. signoff's routed check on the block will cover it.
+     - The block's FILL_CELLS, and signoff's routed check on the block.

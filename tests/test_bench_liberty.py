@@ -52,8 +52,6 @@ def test_bench_delay_at_its_own_input_transition(bench_and_library):
         assert abs(measured - stated) <= TOLERANCE * stated
 
 
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as test:cycle_delay_at_reference: the kit buffer's rising "
-                                       "edges reach the pins at 107 to 119 ps, not 96.6 ps")
 def test_bench_delay_at_the_reference_point(bench_and_library):
     """Each bench delay lies within 10% of the table at the reference point, 96.6 ps and 10 fF."""
     result, library = bench_and_library

@@ -54,10 +54,12 @@ def build_cell(name, sizing_path, table, cells_folder, suffix=""):
         drawn.name = name + suffix
         description.name = name + suffix
     outputs = cdl.outputs(description)
+    lef_text = lef.text(drawn, description, outputs, "python3 -m umdril layouts")
+    layout.check_wiring(drawn, lef_text, table)
     return drawn, {
         "gds": gds_bytes(drawn),
         "cdl": cdl.text(description, fingers, "python3 -m umdril layouts"),
-        "lef": lef.text(drawn, description, outputs, "python3 -m umdril layouts"),
+        "lef": lef_text,
     }
 
 

@@ -34,7 +34,8 @@ class Cell:
     fingers: dict
     split_nets: set
     columns: list
-    tracks: dict
+    wires: dict
+    bars: list
     pins: dict
     start: dict
     source: Path
@@ -61,7 +62,7 @@ def load(name, cells_folder="cells"):
         spec.loader.exec_module(module)
     except Exception as error:
         raise UmdrilError(f"{path}: can't be read ({error})") from error
-    missing = [key for key in ("PORTS", "DEVICES", "START", "COLUMNS", "TRACKS", "PINS") if not hasattr(module, key)]
+    missing = [key for key in ("PORTS", "DEVICES", "START", "COLUMNS", "WIRES") if not hasattr(module, key)]
     if missing:
         raise UmdrilError(f"{path}: missing {', '.join(missing)}")
 
@@ -77,8 +78,8 @@ def load(name, cells_folder="cells"):
 
     return Cell(name=name, ports=list(module.PORTS), devices=devices, groups=dict(module.START),
                 fingers=dict(getattr(module, "FINGERS", {})), split_nets=set(getattr(module, "SPLIT_NETS", ())),
-                columns=list(module.COLUMNS), tracks={net: to_nm(y, path) for net, y in module.TRACKS.items()},
-                pins=dict(module.PINS), start=dict(module.START), source=path,
+                columns=list(module.COLUMNS), wires=dict(module.WIRES), bars=list(getattr(module, "BARS", [])),
+                pins=dict(getattr(module, "PINS", {})), start=dict(module.START), source=path,
                 function=function_of(module, path), cycle=dict(getattr(module, "CYCLE", {})))
 
 
@@ -122,9 +123,26 @@ def read_sizing(cell, path):
     return sizing
 
 
+def stack_gates(cell, group, kind):
+    """Gates of a fingered series stack from its output to its supply, or None for a group that is no stack."""
+    stack = [device for device in cell.devices if device["group"] == group and device["kind"] == kind]
+    if cell.fingers.get(group, 1) < 2 or len(stack) < 2:
+        return None
+    for upper, lower in zip(stack, stack[1:]):
+        shared = {upper["drain"], upper["source"]} & {lower["drain"], lower["source"]} & cell.split_nets
+        if not shared:
+            raise UmdrilError(f"{cell.name}: list the devices of stack {group} in series order, output first ({upper['name']} and {lower['name']} share no inner node)")
+    return [device["gate"] for device in stack]
+
+
 def expand(cell, sizing, rules):
-    """The drawn transistors of a sizing, with every width checked against the rule table and the rows."""
+    """The drawn transistors of a sizing, with every width checked against the rule table and the rows.
+
+    Odd fingers of a series stack take its gates in reverse order, so that every input sits next to
+    the output in one finger and next to the supply in another.
+    """
     fingers = []
+    stacks = {(group, kind): stack_gates(cell, group, kind) for group in cell.groups for kind in KINDS}
     for device in cell.devices:
         width, length = (to_nm(value, f"{cell.name} group {device['group']}") for value in sizing[device["group"]])
         count = cell.fingers.get(device["group"], 1)
@@ -142,10 +160,14 @@ def expand(cell, sizing, rules):
         if length < rules.nm("Gat.a"):
             raise UmdrilError(f"{cell.name}: {device['name']} length {length / 1000:g} um is below Gat.a")
 
+        gates = stacks[device["group"], device["kind"]]
         for index in range(count):
             suffix = f"_f{index}" if count > 1 else ""
             net = {terminal: device[terminal] + (f"_f{index}" if device[terminal] in cell.split_nets else "")
                    for terminal in ("drain", "gate", "source")}
+            if gates and index % 2:
+                stack = [other["name"] for other in cell.devices if other["group"] == device["group"] and other["kind"] == device["kind"]]
+                net["gate"] = gates[::-1][stack.index(device["name"])]
             fingers.append(Finger(device["name"] + suffix, f"{device['name']}.{index}" if count > 1 else device["name"],
                                   device["kind"], net["drain"], net["gate"], net["source"], finger_width, length))
     return fingers

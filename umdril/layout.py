@@ -1,6 +1,7 @@
 """Cell layout generator"""
 
 import dataclasses
+import re
 from collections import defaultdict
 
 import klayout.db as db
@@ -9,6 +10,8 @@ from . import UmdrilError, template
 from .cell import SUPPLIES
 
 T = template
+POINT = re.compile(r"^([rc])(\d+)([<>]?)\.(\w+)$")
+PAD_HALF = 150  # gate pad: contact plus Cnt.d on every side
 
 
 @dataclasses.dataclass
@@ -16,10 +19,11 @@ class Shape:
     layer: str
     net: str
     box: tuple  # x0, y0, x1, y1 in nm
+    owner: str = ""  # diffusion segment, for rules that don't apply inside one
 
     def moved(self, dx):
         x0, y0, x1, y1 = self.box
-        return Shape(self.layer, self.net, (x0 + dx, y0, x1 + dx, y1))
+        return Shape(self.layer, self.net, (x0 + dx, y0, x1 + dx, y1), self.owner)
 
 
 @dataclasses.dataclass
@@ -28,25 +32,29 @@ class Drawn:
     name: str
     width: int
     shapes: list
-    pins: dict  # port -> list of pin boxes on Metal1
+    pins: dict  # port -> Metal1 boxes
     columns: list  # x of each gate column's left edge
     series_gaps: list  # poly spaces inside series stacks
 
 
 def spacing_rules(rules):
-    """(layer, layer) -> (space in nm, checked within one net)."""
-    return {
+    """(layer, layer) -> (space in nm, checked within one segment)."""
+    contact_space = rules.nm("Cnt.b")
+    rules_table = {
         ("GatPoly", "GatPoly"): (rules.nm("Gat.b"), True),
         ("Cont.act", "GatPoly"): (rules.nm("Cnt.f"), True),
-        ("Cont.act", "Cont.act"): (rules.nm("Cnt.b"), True),
-        ("Cont.act", "Cont.poly"): (rules.nm("Cnt.b"), True),
-        ("Cont.poly", "Cont.poly"): (rules.nm("Cnt.b"), True),
+        ("Cont.keep", "GatPoly"): (rules.nm("Cnt.f"), True),
         ("Cont.poly", "Activ"): (rules.nm("Cnt.e"), True),
         ("Metal1", "Metal1"): (rules.nm("M1.b"), True),
+        ("Metal2", "Metal2"): (rules.nm("M2.b"), True),
         ("Via1", "Via1"): (rules.nm("V1.b"), True),
         ("Activ", "Activ"): (rules.nm("Act.b"), False),
         ("GatPoly", "Activ"): (rules.nm("Gat.d"), False),
     }
+    for first in ("Cont.act", "Cont.poly"):
+        for second in ("Cont.act", "Cont.poly"):
+            rules_table[first, second] = (contact_space, True)
+    return rules_table
 
 
 def edge_margins(rules):
@@ -75,8 +83,8 @@ class Compactor:
                 rule = self.rules.get((other.layer, shape.layer)) or self.rules.get((shape.layer, other.layer))
                 if not rule:
                     continue
-                space, within_net = rule
-                if not within_net and other.net.split(":")[0] == shape.net.split(":")[0]:
+                space, inside_segment = rule
+                if not inside_segment and shape.owner and other.owner == shape.owner:
                     continue
                 gap_y = max(other.box[1] - shape.box[3], shape.box[1] - other.box[3])
                 if gap_y >= space:
@@ -87,39 +95,21 @@ class Compactor:
     def place(self, shapes, floor=None, align=None):
         offset = self.least_offset(shapes, floor)
 
-        # Move a pin onto a router track crossing
+        # Move pin metal onto a router track, or Metal2 onto a kit track
         if align is not None:
-            low, high = align
-            while (offset + high) // T.ROUTER_M2_PITCH_X * T.ROUTER_M2_PITCH_X < offset + low:
+            low, high, pitch = align
+            while (offset + high - 1) // pitch * pitch <= offset + low:
                 offset += 5
         placed = [shape.moved(offset) for shape in shapes]
         self.placed.extend(placed)
-        return offset, placed
+        return offset
 
 
 def snap_up(value, grid=5):
     return -(-value // grid) * grid
 
 
-def draw(cell, fingers, rules):
-    """Turn a cell's transistor list and symbolic placement into net-tagged shapes."""
-    template.check_rows(rules)
-    by_name = {finger.device: finger for finger in fingers}
-    grid = rules.nm("grid")
-
-    # Rule table values used below
-    cont, cont_act, cont_poly = rules.nm("Cnt.a"), rules.nm("Cnt.c"), rules.nm("Cnt.d")
-    cont_space, m1_end = rules.nm("Cnt.b"), rules.nm("M1.c1")
-    via, via_side, via_end = rules.nm("V1.a"), rules.nm("V1.c"), rules.nm("V1.c1")
-    m2_width, m2_end, m2_side = rules.nm("M2.a"), rules.nm("M2.c1"), rules.nm("M2.c")
-    endcap, poly_space = rules.nm("Gat.c"), rules.nm("Gat.b")
-    m1_space = rules.nm("M1.b")
-    pad_half = cont // 2 + cont_poly
-    via_pad_x = via // 2 + via_side
-    via_pad_y = via // 2 + via_end
-    m2_half = max(m2_width // 2, via // 2 + m2_side)
-
-    # Split the column list into segments of shared diffusion
+def split_segments(cell):
     segments, current = [], []
     for entry in cell.columns:
         if entry == "|":
@@ -130,173 +120,374 @@ def draw(cell, fingers, rules):
     segments.append(current)
     if any(not segment for segment in segments):
         raise UmdrilError(f"{cell.name}: empty diffusion segment in COLUMNS")
+    return segments
+
+
+def region_nets(cell, devices):
+    """Nets of the diffusion regions along one row of a segment."""
+    if len(devices) == 1:
+        return [devices[0].source, devices[0].drain]
+    first, second = devices[0], devices[1]
+    shared = {first.source, first.drain} & {second.source, second.drain}
+    if not shared:
+        raise UmdrilError(f"{cell.name}: {first.name} and {second.name} share no diffusion")
+    right = sorted(shared)[0]
+    nets = [first.drain if right == first.source else first.source, right]
+    for device in devices[1:]:
+        if nets[-1] not in (device.source, device.drain):
+            raise UmdrilError(f"{cell.name}: {device.name} doesn't touch {nets[-1]} on its left")
+        nets.append(device.drain if nets[-1] == device.source else device.source)
+    return nets
+
+
+def items_of(cell, fingers):
+    """Regions and gate columns in drawing order, each with its nets and neighbours."""
+    by_name = {finger.device: finger for finger in fingers}
+    segments = split_segments(cell)
     used = [name for segment in segments for pair in segment for name in pair]
     if sorted(used) != sorted(by_name):
         raise UmdrilError(f"{cell.name}: COLUMNS must place every drawn transistor once, got {sorted(set(by_name) ^ set(used))} wrong")
 
-    # Name the diffusion regions of each row
-    def region_nets(names):
-        devices = [by_name[name] for name in names]
-        if len(devices) == 1:
-            return [devices[0].source, devices[0].drain]
-        first, second = devices[0], devices[1]
-        shared = {first.source, first.drain} & {second.source, second.drain}
-        if not shared:
-            raise UmdrilError(f"{cell.name}: {first.name} and {second.name} share no diffusion")
-        right = sorted(shared)[0]
-        nets = [first.drain if right == first.source else first.source, right]
-        for device in devices[1:]:
-            if nets[-1] not in (device.source, device.drain):
-                raise UmdrilError(f"{cell.name}: {device.name} doesn't touch {nets[-1]} on its left")
-            nets.append(device.drain if nets[-1] == device.source else device.source)
-        return nets
+    regions, columns, order = [], [], []
+    for segment_index, segment in enumerate(segments):
+        n_row = [by_name[pair[0]] for pair in segment]
+        p_row = [by_name[pair[1]] for pair in segment]
+        for n_finger, p_finger in zip(n_row, p_row):
+            if n_finger.kind != "n" or p_finger.kind != "p" or n_finger.gate != p_finger.gate:
+                raise UmdrilError(f"{cell.name}: column {n_finger.device}, {p_finger.device} needs an NMOS and a PMOS on one gate net")
+            if n_finger.length != p_finger.length:
+                raise UmdrilError(f"{cell.name}: column {n_finger.device}, {p_finger.device} has two gate lengths")
+        n_nets, p_nets = region_nets(cell, n_row), region_nets(cell, p_row)
+        for position in range(len(segment) + 1):
+            left = position - 1 if position > 0 else None
+            right = position if position < len(segment) else None
+            region = {"index": len(regions), "segment": segment_index, "position": position,
+                      "n": n_nets[position], "p": p_nets[position],
+                      "n_heights": [n_row[i].width for i in (left, right) if i is not None],
+                      "p_heights": [p_row[i].width for i in (left, right) if i is not None],
+                      "end": left is None or right is None}
+            regions.append(region)
+            order.append(("r", region["index"]))
+            if right is not None:
+                column = {"index": len(columns), "segment": segment_index, "position": right,
+                          "n": n_row[right], "p": p_row[right], "gate": n_row[right].gate, "length": n_row[right].length}
+                columns.append(column)
+                order.append(("c", column["index"]))
+    return segments, regions, columns, order
 
-    layout_regions = []
-    for segment in segments:
-        for position, pair in enumerate(segment):
-            n_device, p_device = by_name[pair[0]], by_name[pair[1]]
-            if n_device.kind != "n" or p_device.kind != "p" or n_device.gate != p_device.gate:
-                raise UmdrilError(f"{cell.name}: column {pair} needs an NMOS and a PMOS on one gate net")
-        layout_regions.append((region_nets([pair[0] for pair in segment]), region_nets([pair[1] for pair in segment])))
 
-    # Count where each net is reached, to decide which regions take contacts
+def name_of(item):
+    return f"{item[0]}{item[1]}"
+
+
+def parse_wires(cell, regions, columns, order):
+    """Check the description's wiring and turn it into points, vertical and horizontal runs, before any drawing."""
+    sequence = {item: index for index, item in enumerate(order)}
+    track_order = sorted(T.TRACKS, key=T.TRACKS.get)
+    sides, metal, points_at, vertical, horizontal, metal2 = {}, {}, {}, [], [], []
+
+    def parse(text, net):
+        match = POINT.match(str(text))
+        if not match:
+            raise UmdrilError(f"{cell.name}: wire point {text!r} of {net} is not written like r3.T2 or c4>.G1")
+        kind, index, side, track = match.group(1), int(match.group(2)), match.group(3), match.group(4)
+        if index >= (len(regions) if kind == "r" else len(columns)):
+            raise UmdrilError(f"{cell.name}: wire point {text} of {net} names no {'region' if kind == 'r' else 'column'} {kind}{index}")
+        if side and kind == "r":
+            raise UmdrilError(f"{cell.name}: wire point {text} of {net} puts a side on a region; only a column's gate contact has one")
+        if kind == "c" and side:
+            known = sides.setdefault(index, side)
+            if known != side:
+                raise UmdrilError(f"{cell.name}: column c{index} is given two sides ({known} and {side})")
+        if track in T.RAILS:
+            if net != track:
+                raise UmdrilError(f"{cell.name}: wire point {text} of {net} ends on the {track} rail")
+        elif track not in T.TRACKS:
+            raise UmdrilError(f"{cell.name}: wire point {text} of {net} names no track ({', '.join(track_order)} or a rail)")
+        return (kind, index), track
+
+    def span(first, second):
+        """Tracks from one to the other, in order of height, with a rail as an end."""
+        ys = [T.RAILS.get(track, T.TRACKS.get(track)) for track in (first, second)]
+        low, high = min(ys), max(ys)
+        return [track for track in track_order if low <= T.TRACKS[track] <= high], (low, high)
+
+    def occupy(item, track, net, what):
+        other = metal.setdefault((item, track), net)
+        if other != net:
+            raise UmdrilError(f"{cell.name}: {what} of {net} meets {other} on {track} at {name_of(item)}")
+
+    for net, paths in cell.wires.items():
+        if not isinstance(paths, list):
+            raise UmdrilError(f"{cell.name}: WIRES of {net} must be a list of paths")
+        for path in paths:
+            layer = "Metal1"
+            if isinstance(path, tuple) and len(path) == 2 and path[0] in ("Metal1", "Metal2"):
+                layer, path = path
+            if not isinstance(path, list) or len(path) < 2:
+                raise UmdrilError(f"{cell.name}: a path of {net} needs at least two points, got {path!r}")
+            points = [parse(text, net) for text in path]
+            for (item_a, track_a), (item_b, track_b), text_a, text_b in zip(points, points[1:], path, path[1:]):
+                if item_a == item_b and track_a != track_b:
+                    tracks, ys = span(track_a, track_b)
+                    if layer == "Metal2":
+                        if track_a in T.RAILS or track_b in T.RAILS:
+                            raise UmdrilError(f"{cell.name}: Metal2 of {net} can't reach a rail")
+                        metal2.append((net, item_a, ys))
+                        continue
+                    vertical.append((net, item_a, ys))
+                    for track in tracks:
+                        occupy(item_a, track, net, f"the run from {text_a} to {text_b}")
+                elif track_a == track_b and item_a != item_b:
+                    if layer == "Metal2":
+                        raise UmdrilError(f"{cell.name}: Metal2 of {net} runs horizontally from {text_a} to {text_b}; "
+                                          "Metal2 may only run vertically, on the kit's Metal2 tracks")
+                    if track_a in T.RAILS:
+                        raise UmdrilError(f"{cell.name}: {net} runs along the {track_a} rail from {text_a} to {text_b}")
+                    low, high = sorted((sequence[item_a], sequence[item_b]))
+                    horizontal.append((net, track_a, order[low], order[high], order[low:high + 1]))
+                    for item in order[low:high + 1]:
+                        occupy(item, track_a, net, f"the run from {text_a} to {text_b}")
+                else:
+                    raise UmdrilError(f"{cell.name}: {net} goes from {text_a} to {text_b}, which share neither an item nor a track")
+            if layer == "Metal1":
+                for item, track in points:
+                    if track in T.TRACKS:
+                        occupy(item, track, net, f"the point {name_of(item)}.{track}")
+                        points_at[item, track] = net
+    return {"sides": sides, "metal": metal, "points": points_at, "vertical": vertical, "horizontal": horizontal, "metal2": metal2}
+
+
+def contact_tracks(kind, heights, tracks, rules):
+    """Tracks of a row that a region's contacts fit on, and which of them sit beside a narrower gate."""
+    tall, short = max(heights), min(heights)
+    enclosure, half = rules.nm("Cnt.c"), rules.nm("Cnt.a") // 2
+    fits, steps = [], set()
+    for track in tracks:
+        y = T.TRACKS[track]
+        # Distance of the contact's far edge from the gap edge of the row
+        depth = (T.NMOS_TOP - (y - half)) if kind == "n" else ((y + half) - T.PMOS_BOTTOM)
+        near = (T.NMOS_TOP - (y + half)) if kind == "n" else ((y - half) - T.PMOS_BOTTOM)
+        if near < enclosure or depth > tall - enclosure:
+            continue
+        fits.append(track)
+        if depth > short - enclosure:
+            steps.add(track)
+    return fits, steps
+
+
+def plan_contacts(cell, regions, columns, wiring, fingers, rules):
+    """Contacts of every region and gate column, and a check that every net is joined."""
     reach = defaultdict(int)
-    for n_nets, p_nets in layout_regions:
-        for net in set(n_nets) | set(p_nets):
-            reach[net] += sum(net == other for other in n_nets) + sum(net == other for other in p_nets)
+    for region in regions:
+        reach[region["n"]] += 1
+        reach[region["p"]] += 1
     for finger in fingers:
         reach[finger.gate] += 2
-    external = set(cell.ports)
 
-    def contacted(net):
-        return net in external or reach[net] > 1
+    def needs_contact(net):
+        return net in cell.ports or reach[net] > 1
 
-    # Contact stacks in a region of the given height
-    def contact_rows(kind, height):
-        rows, pitch = [], cont + cont_space
-        if kind == "n":
-            top = T.NMOS_TOP - cont_act
-            while top - cont >= T.NMOS_TOP - height + cont_act:
-                rows.append((top - cont, top))
-                top -= pitch
-        else:
-            bottom = T.PMOS_BOTTOM + cont_act
-            while bottom + cont <= T.PMOS_BOTTOM + height - cont_act:
-                rows.append((bottom, bottom + cont))
-                bottom += pitch
-        if not rows:
-            raise UmdrilError(f"{cell.name}: a diffusion region of {height / 1000:g} um takes no contact")
-        return rows
+    metal = wiring["metal"]
+    region_contacts = {}
+    for region in regions:
+        item = ("r", region["index"])
+        found = []
+        for kind, tracks in (("n", T.N_TRACKS), ("p", T.P_TRACKS)):
+            net = region[kind]
+            fits, steps = contact_tracks(kind, region[f"{kind}_heights"], tracks, rules)
+            mine = [track for track in fits if metal.get((item, track)) == net]
+            found += [(kind, track, track in steps) for track in mine]
+            if needs_contact(net) and not mine:
+                raise UmdrilError(f"{cell.name}: region r{region['index']} ({net}, {'NMOS' if kind == 'n' else 'PMOS'} row) has no contact; "
+                                  f"put {net} on one of {', '.join(fits) or 'no track: the region is too short'} there")
+        region_contacts[region["index"]] = found
 
-    # Lane of Metal1 from a terminal to its track, rail or pin extension
-    lanes = []  # dicts: net, x (centre), y0, y1, item, pin
+    gate_contacts = {}
+    for column in columns:
+        item = ("c", column["index"])
+        gate_contacts[column["index"]] = [track for track in T.GATE_TRACKS if metal.get((item, track)) == column["gate"]]
 
-    def lane_span(net, low, high, kind):
-        if net == SUPPLIES.get(kind):
-            return (0, high) if kind == "n" else (low, T.HEIGHT)
-        return (low, high)
+    # Join everything through metal, contacts, bars and rails
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    def join(first, second):
+        parent[find(first)] = find(second)
+
+    track_order = sorted(T.TRACKS, key=T.TRACKS.get)
+    for net, item, (low, high) in wiring["vertical"]:
+        cells = [("m", item, track) for track in track_order if low <= T.TRACKS[track] <= high]
+        for first, second in zip(cells, cells[1:]):
+            join(first, second)
+        for rail, y in T.RAILS.items():
+            if y in (low, high):
+                join(cells[0] if y == low else cells[-1], ("rail", rail))
+    for net, track, _, _, items in wiring["horizontal"]:
+        for first, second in zip(items, items[1:]):
+            join(("m", first, track), ("m", second, track))
+    for region in regions:
+        for kind, track, _ in region_contacts[region["index"]]:
+            join(("region", region["index"], kind), ("m", ("r", region["index"]), track))
+    for column in columns:
+        for track in gate_contacts[column["index"]]:
+            join(("column", column["index"]), ("m", ("c", column["index"]), track))
+
+    bars = []
+    for bar in cell.bars:
+        if not (isinstance(bar, tuple) and len(bar) == 3):
+            raise UmdrilError(f"{cell.name}: a bar is written (first column, second column, gate track), got {bar!r}")
+        first, second, track = bar
+        match_a, match_b = re.fullmatch(r"c(\d+)", str(first)), re.fullmatch(r"c(\d+)", str(second))
+        if not (match_a and match_b) or track not in T.GATE_TRACKS:
+            raise UmdrilError(f"{cell.name}: bar {bar!r} must join two columns on a gate track ({', '.join(T.GATE_TRACKS)})")
+        a, b = int(match_a.group(1)), int(match_b.group(1))
+        if b != a + 1 or b >= len(columns) or columns[a]["segment"] != columns[b]["segment"]:
+            raise UmdrilError(f"{cell.name}: bar {first} to {second} must join neighbouring columns of one segment")
+        if columns[a]["gate"] != columns[b]["gate"]:
+            raise UmdrilError(f"{cell.name}: bar {first} to {second} joins {columns[a]['gate']} to {columns[b]['gate']}")
+        join(("column", a), ("column", b))
+        bars.append((a, b, track))
+
+    # Every terminal of a net in one piece
+    terminals = defaultdict(list)
+    for region in regions:
+        for kind in ("n", "p"):
+            if needs_contact(region[kind]):
+                terminals[region[kind]].append((("region", region["index"], kind), f"r{region['index']}"))
+    for column in columns:
+        terminals[column["gate"]].append((("column", column["index"]), f"c{column['index']}"))
+    for net in SUPPLIES.values():
+        if net in terminals:
+            terminals[net].append((("rail", net), f"the {net} rail"))
+    for net, nodes in terminals.items():
+        groups = defaultdict(list)
+        for node, label in nodes:
+            groups[find(node)].append(label)
+        if len(groups) > 1:
+            parts = sorted((sorted(set(labels)) for labels in groups.values()), key=len)
+            raise UmdrilError(f"{cell.name}: {net} is not joined: {', '.join(parts[0])} apart from {', '.join(parts[-1])}")
+    for port in cell.ports:
+        if port not in terminals:
+            raise UmdrilError(f"{cell.name}: port {port} reaches no device")
+    return region_contacts, gate_contacts, bars
+
+
+def draw(cell, fingers, rules):
+    """Turn a cell's transistor list, placement and wiring into net-tagged shapes."""
+    template.check_rows(rules)
+    segments, regions, columns, order = items_of(cell, fingers)
+    wiring = parse_wires(cell, regions, columns, order)
+    region_contacts, gate_contacts, bars = plan_contacts(cell, regions, columns, wiring, fingers, rules)
+
+    cont, cont_act, m1_end = rules.nm("Cnt.a"), rules.nm("Cnt.c"), rules.nm("M1.c1")
+    endcap, poly_space = rules.nm("Gat.c"), rules.nm("Gat.b")
+    via, via_side, via_end = rules.nm("V1.a"), rules.nm("V1.c"), rules.nm("V1.c1")
+    m2_width, m2_side, m2_end = rules.nm("M2.a"), rules.nm("M2.c"), rules.nm("M2.c1")
+    half, pad_half = cont // 2, cont // 2 + m1_end
+    m2_half = max(m2_width // 2, via // 2 + m2_side)
+
+    # Metal of one item: pads on tracks, runs between them, and any Metal2 with its vias
+    def item_metal(item, x):
+        shapes = []
+        for (other, track), net in wiring["points"].items():
+            if other == item:
+                y = T.TRACKS[track]
+                shapes.append(Shape("Metal1", net, (x - half, y - half, x + half, y + half)))
+        for net, other, (low, high) in wiring["vertical"]:
+            if other == item:
+                bottom = low if low in T.RAILS.values() else low - half
+                top = high if high in T.RAILS.values() else high + half
+                shapes.append(Shape("Metal1", net, (x - half, bottom, x + half, top)))
+        for net, other, (low, high) in wiring["metal2"]:
+            if other == item:
+                shapes.append(Shape("Metal2", net, (x - m2_half, low - via // 2 - m2_end, x + m2_half, high + via // 2 + m2_end)))
+                for y in (low, high):
+                    shapes.append(Shape("Via1", net, (x - via // 2, y - via // 2, x + via // 2, y + via // 2)))
+                    shapes.append(Shape("Metal1", net, (x - via // 2 - via_end, y - via // 2 - via_side, x + via // 2 + via_end, y + via // 2 + via_side)))
+        return shapes
+
+    def alignment(item, x):
+        if any(other == item for _, other, _ in wiring["metal2"]):
+            return (x, x + 1, T.METAL2_PITCH)
+        if cell.pins and any(name_of(item) == target for target in cell.pins.values()):
+            return (x - half, x + half, T.ROUTER_M2_PITCH_X)
+        return None
+
+    for port, target in cell.pins.items():
+        if port not in cell.ports or not re.fullmatch(r"[rc]\d+", str(target)):
+            raise UmdrilError(f"{cell.name}: PINS maps {port} to {target!r}; give a port and a region or column like r0")
 
     compactor = Compactor(rules)
-    column_x, series_gaps = [], []
-    segment_activ = []
+    region_x, column_x, pad_x, series_gaps = {}, {}, {}, []
+    previous_gate = None  # (x, length) of the last column placed in the segment
+    segment_now = None
 
-    for segment_index, (segment, (n_nets, p_nets)) in enumerate(zip(segments, layout_regions)):
-        n_fingers = [by_name[pair[0]] for pair in segment]
-        p_fingers = [by_name[pair[1]] for pair in segment]
-        tag = f"segment{segment_index}"
-        xs, region_x = [], []
+    for kind, index in order:
+        if kind == "r":
+            region = regions[index]
+            if region["segment"] != segment_now:
+                segment_now, previous_gate = region["segment"], None
+            owner = f"segment{region['segment']}"
+            shapes = []
+            for row, track, step in region_contacts[index]:
+                y = T.TRACKS[track]
+                shapes.append(Shape("Cont.act", region[row], (-half, y - half, half, y + half)))
 
-        for region in range(len(segment) + 1):
-            # Region shapes: contacts and their lanes, centred on x = 0
-            left = region - 1 if region > 0 else None
-            right = region if region < len(segment) else None
-            shapes, region_lanes = [], []
-            for kind, nets, row_fingers in (("n", n_nets, n_fingers), ("p", p_nets, p_fingers)):
-                net = nets[region]
-                if not contacted(net):
-                    continue
-                height = min(row_fingers[index].width for index in (left, right) if index is not None)
-                rows = contact_rows(kind, height)
-                for y0, y1 in rows:
-                    shapes.append(Shape("Cont.act", net, (-cont // 2, y0, cont // 2, y1)))
-                low, high = rows[0][0] if kind == "p" else rows[-1][0], rows[-1][1] if kind == "p" else rows[0][1]
-                region_lanes.append({"net": net, "kind": kind, "y0": low - m1_end, "y1": high + m1_end})
-            n_lane = next((lane for lane in region_lanes if lane["kind"] == "n"), None)
-            p_lane = next((lane for lane in region_lanes if lane["kind"] == "p"), None)
-            if n_lane and p_lane and n_lane["net"] == p_lane["net"] and n_lane["net"] not in SUPPLIES.values():
-                n_lane["y1"] = p_lane["y1"]
-                region_lanes = [n_lane]
-            end = region in (0, len(segment))
-            if end:
-                height_n = n_fingers[0 if region == 0 else -1].width
-                height_p = p_fingers[0 if region == 0 else -1].width
-                reach_x = (-cont // 2 - cont_act, cont // 2 + cont_act)
-                shapes.append(Shape("Activ", tag, (reach_x[0], T.NMOS_TOP - height_n, reach_x[1], T.NMOS_TOP)))
-                shapes.append(Shape("Activ", tag, (reach_x[0], T.PMOS_BOTTOM, reach_x[1], T.PMOS_BOTTOM + height_p)))
-            for lane in region_lanes:
-                lane["y0"], lane["y1"] = lane_span(lane["net"], lane["y0"], lane["y1"], lane["kind"])
-                lane["source"] = ("region", segment_index, region)
-            if shapes:
-                floor = xs[-1] + n_fingers[left].length if left is not None else None
-                # Extend lanes to their tracks before placing, so spacing sees their full height
-                region_lanes = [finish_lane(lane, cell, via_pad_y) for lane in region_lanes]
-                region_lanes = [pin_extension(lane, cell) if cell.pins.get(lane["net"]) == lane["source"] else lane for lane in region_lanes]
-                lane_shapes = [Shape("Metal1", lane["net"], (-cont // 2, lane["y0"], cont // 2, lane["y1"])) for lane in region_lanes]
-                via_shapes = via_pads(region_lanes, cell, via_pad_x, via_pad_y, via)
-                pin_lane = next((lane for lane in region_lanes if cell.pins.get(lane["net"]) == lane["source"]), None)
-                align = (-cont // 2, cont // 2) if pin_lane else None
-                offset, _ = compactor.place(shapes + lane_shapes + via_shapes, floor, align)
-                for lane in region_lanes:
-                    lanes.append(dict(lane, x=offset, pin=lane is pin_lane))
-                region_x.append(offset)
-            else:
-                region_x.append(None)
+                # A contact below a narrower neighbour's diffusion keeps Cnt.c inside the step, which stands Gat.d off that gate
+                if step:
+                    heights = region[f"{row}_heights"]
+                    extra = rules.nm("Cnt.c") + rules.nm("Gat.d") - rules.nm("Cnt.f")
+                    left, right = (extra, 0) if heights[0] < heights[-1] else (0, extra)
+                    shapes.append(Shape("Cont.keep", region[row], (-half - left, y - half, half + right, y + half)))
+                shapes.append(Shape("Metal1", region[row], (-pad_half, y - half, pad_half, y + half)))
+            shapes += item_metal(("r", index), 0)
+            if region["end"]:
+                reach = (-half - cont_act, half + cont_act)
+                shapes.append(Shape("Activ", "", (reach[0], T.NMOS_TOP - max(region["n_heights"]), reach[1], T.NMOS_TOP), owner))
+                shapes.append(Shape("Activ", "", (reach[0], T.PMOS_BOTTOM, reach[1], T.PMOS_BOTTOM + max(region["p_heights"])), owner))
+            if not shapes:
+                region_x[index] = None
+                continue
+            floor = previous_gate[0] + previous_gate[1] if previous_gate else None
+            region_x[index] = compactor.place(shapes, floor, alignment(("r", index), 0))
+            continue
 
-            if right is None:
-                break
-
-            # Gate column: poly, gate pad, contact and lane
-            n_finger, p_finger = n_fingers[right], p_fingers[right]
-            if n_finger.length != p_finger.length:
-                raise UmdrilError(f"{cell.name}: column {segment[right]} has two gate lengths")
-            length = n_finger.length
-            bottom = T.NMOS_TOP - n_finger.width - endcap
-            top = T.PMOS_BOTTOM + p_finger.width + endcap
-            if bottom < T.TAP_HALF + rules.nm("Gat.d") or top > T.HEIGHT - T.TAP_HALF - rules.nm("Gat.d"):
-                raise UmdrilError(f"{cell.name}: gate {segment[right]} doesn't fit between the taps")
-            uncontacted_left = right > 0 and not contacted(n_nets[right]) and not contacted(p_nets[right])
-            uncontacted_right = not contacted(n_nets[right + 1]) and not contacted(p_nets[right + 1]) and right + 1 < len(segment)
-            if uncontacted_left and uncontacted_right:
-                raise UmdrilError(f"{cell.name}: gate {segment[right]} has no room for its contact")
-            if uncontacted_right:
-                pad_x = length - pad_half
-            elif uncontacted_left:
-                pad_x = pad_half
-            else:
-                pad_x = length // 2
-            pad_x = pad_x // grid * grid
-            net = n_finger.gate
-            shapes = [Shape("GatPoly", f"{tag}:{right}", (0, bottom, length, top)),
-                      Shape("GatPoly", f"{tag}:{right}", (pad_x - pad_half, T.GATE_CONTACT_Y - pad_half, pad_x + pad_half, T.GATE_CONTACT_Y + pad_half)),
-                      Shape("Cont.poly", net, (pad_x - cont // 2, T.GATE_CONTACT_Y - cont // 2, pad_x + cont // 2, T.GATE_CONTACT_Y + cont // 2))]
-            lane = {"net": net, "kind": "gate", "y0": T.GATE_CONTACT_Y - cont // 2 - m1_end, "y1": T.GATE_CONTACT_Y + cont // 2 + m1_end,
-                    "source": ("column", segment_index, right)}
-            lane = finish_lane(lane, cell, via_pad_y)
-            is_pin = cell.pins.get(net) == ("column", segment_index, right)
-            if is_pin:
-                lane = pin_extension(lane, cell)
-            shapes.append(Shape("Metal1", net, (pad_x - cont // 2, lane["y0"], pad_x + cont // 2, lane["y1"])))
-            shapes.extend(Shape(s.layer, s.net, (s.box[0] + pad_x, s.box[1], s.box[2] + pad_x, s.box[3])) for s in via_pads([lane], cell, via_pad_x, via_pad_y, via))
-            floor = None
-            if region_x[-1] is None and xs:
-                floor = xs[-1] + n_fingers[left].length + poly_space
-            offset, _ = compactor.place(shapes, floor, (pad_x - cont // 2, pad_x + cont // 2) if is_pin else None)
-            if xs and region_x[-1] is None:
-                series_gaps.append(offset - xs[-1] - n_fingers[left].length)
-            xs.append(offset)
-            lanes.append(dict(lane, x=offset + pad_x, pin=is_pin))
-        column_x.append(xs)
-        segment_activ.append((xs, region_x, n_fingers, p_fingers))
+        # Gate column: poly, pads, contacts and metal
+        column = columns[index]
+        owner = f"segment{column['segment']}"
+        length, n_finger, p_finger = column["length"], column["n"], column["p"]
+        bottom = T.NMOS_TOP - n_finger.width - endcap
+        top = T.PMOS_BOTTOM + p_finger.width + endcap
+        if bottom < T.TAP_HALF + rules.nm("Gat.d") or top > T.HEIGHT - T.TAP_HALF - rules.nm("Gat.d"):
+            raise UmdrilError(f"{cell.name}: gate c{index} doesn't fit between the taps")
+        side = wiring["sides"].get(index, "")
+        centre = {">": PAD_HALF, "<": length - PAD_HALF}.get(side, length // 2) if length < 2 * PAD_HALF else length // 2
+        centre = centre // 5 * 5
+        net = column["gate"]
+        shapes = [Shape("GatPoly", net, (0, bottom, length, top), owner)]
+        for track in gate_contacts[index]:
+            y = T.TRACKS[track]
+            shapes.append(Shape("GatPoly", net, (centre - PAD_HALF, y - PAD_HALF, centre + PAD_HALF, y + PAD_HALF), owner))
+            shapes.append(Shape("Cont.poly", net, (centre - half, y - half, centre + half, y + half)))
+            shapes.append(Shape("Metal1", net, (centre - pad_half, y - half, centre + pad_half, y + half)))
+        shapes += item_metal(("c", index), centre)
+        floor = None
+        before = regions[column_region_left(regions, column)]
+        if previous_gate and region_x.get(before["index"]) is None:
+            floor = previous_gate[0] + previous_gate[1] + poly_space
+        offset = compactor.place(shapes, floor, alignment(("c", index), centre))
+        if previous_gate and region_x.get(before["index"]) is None:
+            series_gaps.append(offset - previous_gate[0] - previous_gate[1])
+        column_x[index] = offset
+        pad_x[index] = offset + centre
+        previous_gate = (offset, length)
 
     # Width: the farthest shape plus its half space, in whole sites
     margins = edge_margins(rules)
@@ -304,15 +495,70 @@ def draw(cell, fingers, rules):
     width = -(-reach_right // T.SITE) * T.SITE
     template.check_width(width)
 
-    shapes = [shape for shape in compactor.placed if shape.layer in ("GatPoly", "Cont.act", "Cont.poly", "Metal1", "Via1")]
-    shapes = [Shape("Cont" if shape.layer.startswith("Cont") else shape.layer, shape.net, shape.box) for shape in shapes]
+    shapes = [shape for shape in compactor.placed if shape.layer not in ("Activ", "Cont.keep")]
+
+    # Horizontal runs between items
+    def metal_x(item):
+        return region_x[item[1]] if item[0] == "r" else pad_x[item[1]]
+
+    for net, track, first, second, _ in wiring["horizontal"]:
+        for item in (first, second):
+            if item[0] == "r" and region_x[item[1]] is None:
+                raise UmdrilError(f"{cell.name}: {net} ends at r{item[1]}, which holds nothing to place")
+        y = T.TRACKS[track]
+        shapes.append(Shape("Metal1", net, (metal_x(first) - half, y - half, metal_x(second) + half, y + half)))
+
+    # Poly bars between neighbouring gates
+    for first, second, track in bars:
+        y = T.TRACKS[track]
+        net = columns[first]["gate"]
+        shapes.append(Shape("GatPoly", net, (column_x[first], y - PAD_HALF, column_x[second] + columns[second]["length"], y + PAD_HALF)))
 
     # Diffusion of each segment
-    gate_d = rules.nm("Gat.d")
-    for xs, region_x, n_fingers, p_fingers in segment_activ:
-        for kind, row_fingers in (("n", n_fingers), ("p", p_fingers)):
+    shapes += diffusion(cell, segments, regions, columns, region_x, column_x, rules)
+    shapes = [Shape("Cont" if shape.layer.startswith("Cont") else shape.layer, shape.net, shape.box) for shape in shapes]
+
+    # Rails, taps, wells and implants
+    shapes += rails_and_wells(width, rules)
+    check_edges(cell.name, shapes, width, margins)
+    check_apart(cell.name, shapes, "Metal1", rules.nm("M1.b"))
+    check_apart(cell.name, shapes, "GatPoly", poly_space)
+
+    # Pins: all Metal1 of each port
+    pins = defaultdict(list)
+    for shape in shapes:
+        if shape.layer == "Metal1" and shape.net in cell.ports:
+            pins[shape.net].append(shape.box)
+    missing = [port for port in cell.ports if port not in pins]
+    if missing:
+        raise UmdrilError(f"{cell.name}: no pin drawn for {', '.join(missing)}")
+    drawn = Drawn(cell.name, width, shapes, dict(pins), [column_x[index] for index in range(len(columns))], series_gaps)
+    check_access(drawn, [port for port in cell.ports if port not in SUPPLIES.values()])
+    return drawn
+
+
+def column_region_left(regions, column):
+    """Index of the region on a column's left."""
+    for region in regions:
+        if region["segment"] == column["segment"] and region["position"] == column["position"]:
+            return region["index"]
+    raise UmdrilError(f"column c{column['index']} has no region on its left")
+
+
+def diffusion(cell, segments, regions, columns, region_x, column_x, rules):
+    """Activ under every gate and between them, stepped where neighbouring widths differ."""
+    gate_d, cont, cont_act = rules.nm("Gat.d"), rules.nm("Cnt.a"), rules.nm("Cnt.c")
+    shapes = []
+    for segment_index in range(len(segments)):
+        row_columns = [column for column in columns if column["segment"] == segment_index]
+        row_regions = [region for region in regions if region["segment"] == segment_index]
+        xs = [column_x[column["index"]] for column in row_columns]
+        if region_x[row_regions[0]["index"]] is None or region_x[row_regions[-1]["index"]] is None:
+            raise UmdrilError(f"{cell.name}: a diffusion segment must end in contacted regions")
+        for kind in ("n", "p"):
             def rows(height):
                 return (T.NMOS_TOP - height, T.NMOS_TOP) if kind == "n" else (T.PMOS_BOTTOM, T.PMOS_BOTTOM + height)
+            row_fingers = [column[kind] for column in row_columns]
             for index, (x, finger) in enumerate(zip(xs, row_fingers)):
                 shapes.append(Shape("Activ", "", (x, *rows(finger.width)[:1], x + finger.length, rows(finger.width)[1])))
                 if index + 1 < len(xs):
@@ -324,106 +570,137 @@ def draw(cell, fingers, rules):
                         shapes.append(Shape("Activ", "", (start, rows(finger.width)[0], stop - gate_d, rows(finger.width)[1])))
                     elif after.width > finger.width:
                         shapes.append(Shape("Activ", "", (start + gate_d, rows(after.width)[0], stop, rows(after.width)[1])))
-            if region_x[0] is None or region_x[-1] is None:
-                raise UmdrilError("a diffusion segment must end in contacted regions")
-            left_end = region_x[0] - cont // 2 - cont_act
-            right_end = region_x[-1] + cont // 2 + cont_act
+            left_end = region_x[row_regions[0]["index"]] - cont // 2 - cont_act
+            right_end = region_x[row_regions[-1]["index"]] + cont // 2 + cont_act
             first, last = row_fingers[0], row_fingers[-1]
             shapes.append(Shape("Activ", "", (left_end, rows(first.width)[0], xs[0], rows(first.width)[1])))
             shapes.append(Shape("Activ", "", (xs[-1] + last.length, rows(last.width)[0], right_end, rows(last.width)[1])))
-
-    # Metal2 tracks joining each net's vias
-    by_net = defaultdict(list)
-    for lane in lanes:
-        if lane.get("via_y") is not None:
-            by_net[lane["net"]].append(lane["x"])
-    for net, xs in by_net.items():
-        if len(xs) < 2:
-            raise UmdrilError(f"{cell.name}: the track of {net} reaches one terminal only")
-        y = cell.tracks[net]
-        shapes.append(Shape("Metal2", net, (min(xs) - via // 2 - m2_end, y - m2_half, max(xs) + via // 2 + m2_end, y + m2_half)))
-    check_tracks(cell, by_net, lanes, m2_half, rules)
-    check_edges(cell.name, shapes, width, margins["Metal2"], "Metal2")
-
-    # Rails, taps, wells and implants
-    shapes += rails_and_wells(width, rules)
-
-    # Pins
-    pins = defaultdict(list)
-    for lane in lanes:
-        if lane["pin"]:
-            pins[lane["net"]].append((lane["x"] - cont // 2, lane["y0"], lane["x"] + cont // 2, lane["y1"]))
-    pins["VSS"].append((0, -T.RAIL_HALF, width, T.RAIL_HALF))
-    pins["VDD"].append((0, T.HEIGHT - T.RAIL_HALF, width, T.HEIGHT + T.RAIL_HALF))
-    missing = [port for port in cell.ports if port not in pins]
-    if missing:
-        raise UmdrilError(f"{cell.name}: no pin drawn for {', '.join(missing)}")
-    return Drawn(cell.name, width, shapes, dict(pins), column_x, series_gaps)
-
-
-def finish_lane(lane, cell, via_pad_y):
-    """Stretch a lane over its net's track, where the net has one."""
-    lane = dict(lane)
-    lane["via_y"] = None
-    if lane["net"] in SUPPLIES.values():
-        return lane
-    y = cell.tracks.get(lane["net"])
-    if y is None:
-        return lane
-    lane["via_y"] = y
-    lane["y0"] = min(lane["y0"], y - via_pad_y)
-    lane["y1"] = max(lane["y1"], y + via_pad_y)
-    return lane
-
-
-def pin_extension(lane, cell):
-    """Stretch a pin lane until it covers two router Metal1 tracks."""
-    lane = dict(lane)
-    pitch = T.ROUTER_M1_PITCH_Y
-    while len(range(-(-lane["y0"] // pitch), lane["y1"] // pitch + 1)) < 2:
-        centre = (lane["y0"] + lane["y1"]) // 2
-        if lane.get("via_y") is not None and lane["via_y"] < centre:
-            lane["y0"] -= 5
-        else:
-            lane["y1"] += 5
-    return lane
-
-
-def via_pads(lanes, cell, half_x, half_y, via):
-    shapes = []
-    for lane in lanes:
-        if lane.get("via_y") is None:
-            continue
-        y = lane["via_y"]
-        shapes.append(Shape("Metal1", lane["net"], (-half_x, y - half_y, half_x, y + half_y)))
-        shapes.append(Shape("Via1", lane["net"], (-via // 2, y - via // 2, via // 2, y + via // 2)))
     return shapes
 
 
-def check_tracks(cell, by_net, lanes, m2_half, rules):
-    """Tracks must keep Metal2 spacing, and every net with two lanes must have a track."""
-    count = defaultdict(int)
-    for lane in lanes:
-        count[lane["net"]] += 1
-    for net, number in count.items():
-        if number > 1 and net not in SUPPLIES.values() and net not in cell.tracks:
-            raise UmdrilError(f"{cell.name}: net {net} has {number} terminals and no Metal2 track")
-    used = sorted((cell.tracks[net], net) for net in by_net)
-    for (low, low_net), (high, high_net) in zip(used, used[1:]):
-        if high - low - 2 * m2_half < rules.nm("M2.b"):
-            raise UmdrilError(f"{cell.name}: tracks {low_net} and {high_net} are closer than M2.b")
-    for lane in lanes:
-        if lane["net"] in SUPPLIES.values():
-            continue
-        if lane["y0"] < T.RAIL_HALF + rules.nm("M1.b") or lane["y1"] > T.HEIGHT - T.RAIL_HALF - rules.nm("M1.b"):
-            raise UmdrilError(f"{cell.name}: a lane of {lane['net']} comes too close to a rail (M1.b)")
-
-
-def check_edges(name, shapes, width, margin, layer):
-    """Shapes added after compaction must still keep half of their space from both cell edges."""
+def check_edges(name, shapes, width, margins):
+    """Shapes drawn after compaction must still keep half of their space from both cell edges."""
     for shape in shapes:
-        if shape.layer == layer and (shape.box[0] < margin or shape.box[2] > width - margin):
-            raise UmdrilError(f"{name}: {layer} of {shape.net} comes within {margin / 1000:g} um of the cell edge")
+        margin = margins.get(shape.layer)
+        if margin is None or shape.layer in ("Activ",) or shape.net in SUPPLIES.values() and shape.box[2] - shape.box[0] == width:
+            continue
+        if shape.box[0] < margin or shape.box[2] > width - margin:
+            raise UmdrilError(f"{name}: {shape.layer} of {shape.net} comes within {margin / 1000:g} um of the cell edge")
+
+
+def check_apart(name, shapes, layer, space):
+    """Shapes of different nets on one layer must keep the layer's space."""
+    by_net = defaultdict(db.Region)
+    for shape in shapes:
+        if shape.layer == layer and shape.net:
+            by_net[shape.net].insert(db.Box(*shape.box))
+    nets = sorted(by_net)
+    for position, first in enumerate(nets):
+        for second in nets[position + 1:]:
+            touching = by_net[first] & by_net[second]
+            if not touching.is_empty():
+                box = touching.bbox()
+                raise UmdrilError(f"{name}: {layer} of {first} touches {second} near ({box.left / 1000:g}, {box.bottom / 1000:g}) um")
+            close = by_net[first].separation_check(by_net[second], space)
+            if not close.is_empty():
+                edge = next(iter(close.each())).first
+                raise UmdrilError(f"{name}: {layer} of {first} comes within {space / 1000:g} um of {second} near "
+                                  f"({edge.p1.x / 1000:g}, {edge.p1.y / 1000:g}) um")
+
+
+def crossings(boxes):
+    """Router track crossings (Metal2 column, Metal1 row) that lie inside a pin's Metal1."""
+    found = set()
+    for x0, y0, x1, y1 in boxes:
+        for x in range(-(-x0 // T.ROUTER_M2_PITCH_X) * T.ROUTER_M2_PITCH_X, x1 + 1, T.ROUTER_M2_PITCH_X):
+            for y in range(-(-y0 // T.ROUTER_M1_PITCH_Y) * T.ROUTER_M1_PITCH_Y, y1 + 1, T.ROUTER_M1_PITCH_Y):
+                if x0 < x < x1 and y0 < y < y1:
+                    found.add((x, y))
+    return found
+
+
+def check_access(drawn, ports):
+    """Every signal pin must hold two router track crossings."""
+    for port in ports:
+        count = len(crossings(drawn.pins.get(port, [])))
+        if count < 2:
+            raise UmdrilError(f"{drawn.name}: pin {port} covers {count} router track crossing{'s' * (count != 1)}; it needs 2")
+
+
+def check_wiring(drawn, lef_text, rules):
+    """The template's wiring rule: Metal2 vertical on its tracks and clear of pin access columns,
+    pins in Metal1 only, and every Via1 and Metal2 shape an obstruction in the LEF."""
+    name = drawn.name
+    m2_width, m2_space = rules.nm("M2.a"), rules.nm("M2.b")
+
+    # Metal2 runs vertically on the kit's tracks
+    metal2 = [shape for shape in drawn.shapes if shape.layer == "Metal2"]
+    for shape in metal2:
+        x0, y0, x1, y1 = shape.box
+        if x1 - x0 > y1 - y0:
+            raise UmdrilError(f"{name}: Metal2 of {shape.net} at ({x0 / 1000:g}, {y0 / 1000:g}) um runs horizontally")
+        if (x0 + x1) % (2 * T.METAL2_PITCH):
+            raise UmdrilError(f"{name}: Metal2 of {shape.net} is centred at x = {(x0 + x1) / 2000:g} um, "
+                              f"off the kit's {T.METAL2_PITCH / 1000:g} um Metal2 tracks")
+
+    # Metal2 leaves room for a router wire on every pin's access column
+    clearance = m2_space + m2_width // 2
+    for port, boxes in drawn.pins.items():
+        if port in SUPPLIES.values():
+            continue
+        for x, _ in sorted(crossings(boxes)):
+            for shape in metal2:
+                if shape.box[0] - clearance < x < shape.box[2] + clearance:
+                    raise UmdrilError(f"{name}: Metal2 of {shape.net} covers the access column of pin {port} at x = {x / 1000:g} um")
+
+    # Pins are Metal1 only; Via1 and Metal2 are obstructions
+    pins, obstructions = read_lef_layers(lef_text, name)
+    for port, layers in pins.items():
+        other = sorted(set(layers) - {"Metal1"})
+        if other:
+            raise UmdrilError(f"{name}: pin {port} has {', '.join(other)} in the LEF; pins are Metal1 only")
+    for shape in drawn.shapes:
+        if shape.layer in ("Via1", "Metal2"):
+            covered = db.Region([db.Box(*box) for box in obstructions.get(shape.layer, [])])
+            if not (db.Region(db.Box(*shape.box)) - covered).is_empty():
+                raise UmdrilError(f"{name}: {shape.layer} of {shape.net} at ({shape.box[0] / 1000:g}, {shape.box[1] / 1000:g}) um "
+                                  "is not an obstruction in the LEF")
+
+
+def read_lef_layers(text, name):
+    """Layers of each PIN and the OBS rectangles by layer, in nm, from a LEF macro."""
+    pins, obstructions = defaultdict(list), defaultdict(list)
+    section, layer = None, None
+    for number, raw in enumerate(text.splitlines(), 1):
+        words = raw.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "PIN":
+            section, layer = ("pin", words[1]), None
+        elif words[0] == "OBS":
+            section, layer = ("obs",), None
+        elif words[0] == "END" and section and len(words) == 1 and section == ("obs",):
+            section = None
+        elif words[0] == "END" and section and len(words) == 2 and section[0] == "pin" and words[1] == section[1]:
+            section = None
+        elif words[0] == "LAYER" and section:
+            if len(words) != 3 or words[2] != ";":
+                raise UmdrilError(f"{name}: LEF line {number} can't be read: {raw.strip()}")
+            layer = words[1]
+            if section[0] == "pin":
+                pins[section[1]].append(layer)
+        elif words[0] == "RECT" and section:
+            if layer is None or len(words) != 6 or words[5] != ";":
+                raise UmdrilError(f"{name}: LEF line {number} can't be read: {raw.strip()}")
+            try:
+                box = tuple(round(float(value) * 1000) for value in words[1:5])
+            except ValueError:
+                raise UmdrilError(f"{name}: LEF line {number} can't be read: {raw.strip()}") from None
+            if section == ("obs",):
+                obstructions[layer].append(box)
+    if not pins:
+        raise UmdrilError(f"{name}: the LEF has no PIN")
+    return dict(pins), dict(obstructions)
 
 
 def rails_and_wells(width, rules):
@@ -453,10 +730,10 @@ def to_gds(drawn, path=None):
     for shape in drawn.shapes:
         top.shapes(index[shape.layer]).insert(db.Box(*shape.box))
     for port, boxes in drawn.pins.items():
-        for box in boxes:
-            top.shapes(index["Metal1.pin"]).insert(db.Box(*box))
-        x0, y0, x1, y1 = boxes[0]
-        top.shapes(index["Metal1.text"]).insert(db.Text(port, db.Trans(db.Vector((x0 + x1) // 2, (y0 + y1) // 2))))
+        region = db.Region([db.Box(*box) for box in boxes]).merged()
+        top.shapes(index["Metal1.pin"]).insert(region)
+        x0, y0, x1, y1 = max(boxes, key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+        top.shapes(index["Metal1.text"]).insert(db.Text(port, db.Trans(db.Vector((x0 + x1) // 2 // 5 * 5, (y0 + y1) // 2 // 5 * 5))))
     for name in ("Activ", "GatPoly", "Metal1", "Metal2", "NWell", "pSD"):
         region = db.Region(top.shapes(index[name]))
         top.shapes(index[name]).clear()

@@ -5,7 +5,7 @@ from .cell import SUPPLIES
 
 
 def text(drawn, cell, outputs, generator="umdril.lef"):
-    """A MACRO with one PORT per pin, and every other Metal1 and Metal2 shape as an obstruction."""
+    """A MACRO with one Metal1 PORT per pin, and every other Metal1 shape and every Via1 and Metal2 shape as an obstruction."""
     um = lambda value: f"{value / 1000:.3f}".rstrip("0").rstrip(".")
     rect = lambda box: "RECT " + " ".join(um(value) for value in box) + " ;"
     lines = [
@@ -34,16 +34,12 @@ def text(drawn, cell, outputs, generator="umdril.lef"):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         boxes = [shape.box for shape in drawn.shapes if shape.layer == "Metal1" and shape.net == port]
         lines += [f"        {rect(box)}" for box in sorted(set(boxes))]
-        metal2 = [shape.box for shape in drawn.shapes if shape.layer == "Metal2" and shape.net == port]
-        if metal2:
-            lines.append("      LAYER Metal2 ;")
-            lines += [f"        {rect(box)}" for box in sorted(set(metal2))]
         lines += ["    END", f"  END {port}"]
 
-    # Inner wiring
+    # Inner wiring, and every cut and Metal2 shape, which the router can't otherwise see
     lines += ["  OBS"]
-    for layer in ("Metal1", "Metal2"):
-        boxes = sorted({shape.box for shape in drawn.shapes if shape.layer == layer and shape.net not in pin_nets})
+    for layer in ("Metal1", "Via1", "Metal2"):
+        boxes = sorted({shape.box for shape in drawn.shapes if shape.layer == layer and (layer != "Metal1" or shape.net not in pin_nets)})
         if boxes:
             lines.append(f"    LAYER {layer} ;")
             lines += [f"      {rect(box)}" for box in boxes]

@@ -37,15 +37,22 @@ PSD_BOTTOM = 1760
 PSD_TOP = 3600
 
 # Device rows: NMOS hangs from the gap edge, PMOS stands on it
-NMOS_TOP = 1440
-PMOS_BOTTOM = 2060
+NMOS_TOP = 1220
+PMOS_BOTTOM = 2140
 NMOS_FLOOR = 360
 PMOS_CEILING = 3420
 
-# Gate contacts between the rows
-GATE_CONTACT_Y = 1750
+# Metal1 tracks, centre y: two over the NMOS row, two gate tracks in the gap, three over the PMOS row
+TRACKS = {"T1": 730, "T2": 1070, "G1": 1440, "G2": 1920, "P1": 2290, "P2": 2630, "P3": 2970}
+N_TRACKS = ("T1", "T2")
+GATE_TRACKS = ("G1", "G2")
+P_TRACKS = ("P1", "P2", "P3")
+RAILS = {"VSS": 0, "VDD": HEIGHT}
 
-# Router tracks that each pin must cross twice
+# Kit Metal2 tracks, for the Metal2 that a cell can't avoid
+METAL2_PITCH = 480
+
+# Router tracks (the flow platform's), of which each pin must cover two crossings
 ROUTER_M1_PITCH_Y = 480
 ROUTER_M2_PITCH_X = 420
 
@@ -78,5 +85,19 @@ def check_rows(rules):
         problems.append("NWell encloses the well tap by too little (NW.e)")
     if PSD_TAP_HALF - TAP_HALF < rules.nm("pSD.c1"):
         problems.append("pSD encloses the substrate tap by too little (pSD.c1)")
+
+    # Tracks: contacts keep their spacing, gate contacts keep Cnt.e from both rows
+    cont, half = rules.nm("Cnt.a"), rules.nm("Cnt.a") // 2
+    ys = sorted(TRACKS.values())
+    if any(high - low < cont + rules.nm("Cnt.b") for low, high in zip(ys, ys[1:])):
+        problems.append("two Metal1 tracks are closer than a contact and Cnt.b")
+    for name in GATE_TRACKS:
+        if TRACKS[name] - half - NMOS_TOP < rules.nm("Cnt.e") or PMOS_BOTTOM - TRACKS[name] - half < rules.nm("Cnt.e"):
+            problems.append(f"gate track {name} is too close to a device row (Cnt.e)")
+        if TRACKS[name] - half - rules.nm("Cnt.d") - NMOS_TOP < rules.nm("Gat.d") or PMOS_BOTTOM - TRACKS[name] - half - rules.nm("Cnt.d") < rules.nm("Gat.d"):
+            problems.append(f"gate pad on {name} is too close to a device row (Gat.d)")
+    low_pad = TRACKS["T1"] - half - rules.nm("M1.c1")
+    if low_pad - RAIL_HALF < rules.nm("M1.b") or HEIGHT - RAIL_HALF - (TRACKS["P3"] + half + rules.nm("M1.c1")) < rules.nm("M1.b"):
+        problems.append("an outer track is too close to a rail (M1.b)")
     if problems:
         raise UmdrilError("template breaks the rule table: " + "; ".join(problems))

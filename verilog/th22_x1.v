@@ -24,7 +24,7 @@ module th22_x1 (A, B, Y);
   assign Y = state;
 
   specify
-    (A => Y) = (0.124, 0.132);
-    (B => Y) = (0.132, 0.138);
+    (A => Y) = (0.131, 0.135);
+    (B => Y) = (0.131, 0.135);
   endspecify
 endmodule

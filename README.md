@@ -20,7 +20,7 @@ Each cell sits in the kit's 3.78 um row, abuts the kit's own cells and has the s
 | mtdreg2_x1 | dual-rail register bit made of two mirrored rails | D0 D1 KO NKO S0 NSL | Q0 Q1 | not built yet |
 | spgen_x1 | spacer generator that remembers the previous spacer | KO RST | S0 NS0 S1 NSL KOR NKOR | not built yet |
 
-th22_x1 is 14 sites wide (6.72 um by 3.78 um, 25.40 um2, as `signoff run` reports it), against 9.07 um2 for the kit's sg13g2_and2_1. Its set and reset stacks are twice the kit's x1 widths and take two fingers each, so the cell holds 16 drawn transistors for its 12 devices. Wiring inside the cell uses Metal1 and Metal2, and doc/cell_template.md describes the template.
+th22_x1 is 11 sites wide (5.28 um by 3.78 um, 19.96 um2, as `signoff run` reports it), against 9.07 um2 for the kit's sg13g2_and2_1. Its set and reset stacks are twice the kit's x1 widths and take two fingers each, with the inputs in opposite order in the two fingers, so that A and B each sit once next to the output node. Its keeper is split into one series branch per input. The cell holds 18 drawn transistors for its 14 devices. It is wired in poly and Metal1 only, as the kit's cells are, and doc/cell_template.md describes the template and its wiring rule.
 
 While S is 1, the output of a gate with the s suffix is 0. These gates have no hysteresis, because the sleep resets them.
 
@@ -39,6 +39,7 @@ While S is 1, the output of a gate with the s suffix is 0. These gates have no h
 | sizing/ | the committed device sizes of each cell |
 | models/ | the Verilog function of each cell |
 | umdril/ | the flow: generator, characteriser, Liberty and Verilog writers, and the cycle bench |
+| block/ | the routed block: netlist, constraints, OpenROAD-flow-scripts configuration and its scripts |
 | tests/ | pytest tests, with test inputs in tests/cases/ and fault patches in tests/faults/ |
 
 The committed views in cdl/, lef/, lib/ and verilog/ are copies of the ones under build/. After you change a cell, run `make update` to copy them over, and commit the result. Sign-off compares the committed views with the ones just built.
@@ -52,7 +53,7 @@ make
 make test
 ```
 
-`make` installs the Python packages that the flow and the tests import (klayout, numpy and pytest) into the Python that the Makefile uses, then draws every cell from the committed sizing, extracts the layouts, characterises them and writes the Verilog views. The drawn layouts go to build/gds/, the netlists to build/cdl/, the abstracts to build/lef/, the extracted netlists to build/extracted/, the Liberty files to build/lib/ and the Verilog views to build/verilog/. The start sizing is drawn beside the final one under build/start/. `make test` does the same, then runs pytest and `signoff run signoff/umdril.toml`. It fails when either of them fails. `.ci/run` runs `make test` from an empty home folder and prints signoff/pending at the end.
+`make` installs the Python packages that the flow and the tests import (klayout, numpy and pytest) into the Python that the Makefile uses, then draws every cell from the committed sizing, extracts the layouts, characterises them, writes the Verilog views and places and routes the block. The drawn layouts go to build/gds/, the netlists to build/cdl/, the abstracts to build/lef/, the extracted netlists to build/extracted/, the Liberty files to build/lib/, the Verilog views to build/verilog/ and the routed block to build/block/. The start sizing is drawn beside the final one under build/start/. `make test` does the same, then runs pytest and `signoff run signoff/umdril.toml`. It fails when either of them fails. `.ci/run` runs `make test` from an empty home folder and prints signoff/pending at the end.
 
 You can also run the steps one at a time.
 
@@ -63,11 +64,13 @@ You can also run the steps one at a time.
 | `make extract` | draws, then extracts the final and the start sizing |
 | `make liberty` | characterises every extracted cell at every corner of the specification into build/lib/ |
 | `make views` | writes build/verilog/ from models/, with path delays from the typical Liberty |
+| `make block` | places and routes the block from the views in build/ into build/block/ |
+| `make block-mux2` | routes the same block with sg13g2_mux2_1 in place of th22_x1 into build/block_mux2/, for comparison. It is not part of `make` |
 | `make update` | draws, extracts, characterises, writes the views and copies them into cdl/, lef/, lib/ and verilog/ |
 | `make signoff` | runs `signoff run signoff/umdril.toml` |
 | `make clean` | removes build/ |
 
-`make block` and `make size` are not built yet. Each of them says so and fails, so that no step claims a view it does not make.
+`make size` is not built yet. It says so and fails, so that no step claims a view it does not make.
 
 ## Characterisation
 
@@ -118,6 +121,25 @@ The th22_x1 figures below come from `signoff run` in the CI run of commit 6b865a
 
 The gap of th22_x1 misses its row because B sits next to the output node in both fingers of each stack, so a cycle in which B arrives last draws 2.1 fJ more. The stacks are balanced together with the routed block. The rising edges of sg13g2_buf_1 reach the pins at 107 to 119 ps and the falling edges at 81 to 86 ps, so delay_ps reads up to 12% above the Liberty table at a straight 96.6 ps ramp. Both misses stand in signoff/pending.
 
+## Routed block
+
+The routed block shows that the library's row cells abut the kit's cells, that the router reaches their pins, and that the result passes DRC and LVS. block/umdril_block.v is a 16-input completion tree of 15 th22_x1. Each input port drives its leaf through an sg13g2_buf_1, and the root reaches the output port `done` through another. Every row cell of the library belongs in the block, so each new row cell is added to the netlist with the cell itself.
+
+`make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform with the LEF, typical Liberty and GDS that build/ holds at the time, so a redrawn cell is routed as soon as `make layouts` and `make liberty` have run. The netlist is placed as written. Synthesis is skipped, the steps that buffer ports, remove buffers, repair timing and insert antenna diodes are switched off, and every net is marked dont_touch. After the run, block/figures.py checks that the final database holds exactly the netlist's instances plus fill cells, and writes the cell count, areas, utilisation and wire length per layer to build/block/figures.txt. The flow starts in an empty build/block/ and logs to build/block/flow.log. Its results are renamed to build/block/6_final.odb and 6_final.gds only after that check passes.
+
+| setting | value |
+|---|---|
+| routing layers | Metal2 to Metal5 |
+| floorplan | 55% utilisation, square core, with the core's corner on the site and row grid |
+| power | a TopMetal1 and TopMetal2 ring around the core, tied to the Metal1 rails at their ends (block/pdn.tcl) |
+| constraints | a 10 ns virtual clock on every port (block/umdril_block.sdc) |
+| fill | sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4 and sg13g2_fill_8 |
+| seed and cores | OR_SEED 1, and NUM_CORES from `nproc` unless you give it, as in `make block NUM_CORES=4` |
+
+The platform's own power grid adds TopMetal1 straps on a 75.6 um pitch, which need a core of about 100 um, so the block has a grid of its own. The kit's decap cells break M1.b, so only plain fill cells are used.
+
+signoff's routed check reads the two results through `[routed]` in signoff/umdril.toml and runs the kit's DRC and LVS on the block. To run it alone, use `signoff run signoff/umdril.toml --only routed -v`. runs/block.md gives the figures of the block beside the same tree built of sg13g2_mux2_1, and explains the Via1 markers that the earlier th22_x1, wired in horizontal Metal2, caused.
+
 ## Tools you need
 
 | tool | used for |
@@ -126,6 +148,7 @@ The gap of th22_x1 misses its row because B sits next to the output node in both
 | ngspice | characterisation and the benches, with the kit's compiled device models |
 | OpenSTA and Yosys | reading the Liberty files in signoff's liberty check |
 | Magic | parasitic extraction through `signoff extract` |
+| OpenROAD-flow-scripts | placing and routing the block, with OpenROAD and KLayout, from `$FLOW_HOME` (default /opt/orfs/flow) |
 | netgen | netlist comparison during sign-off |
 | KLayout | the kit's DRC decks, and the `klayout` Python module that draws the cells |
 | IHP SG13G2 kit | installed as ihp-sg13g2 under `$PDK_ROOT` |

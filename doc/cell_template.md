@@ -35,17 +35,52 @@ Because pSD stops 0.07 um past the cell edge, PMOS diffusion starts at least 0.1
 
 | item | value |
 |---|---|
-| NMOS row | diffusion hangs from y = 1.44 um, down to 0.36 um at most |
-| PMOS row | diffusion stands on y = 2.06 um, up to 3.42 um at most |
-| gate contacts | one row of poly contacts at y = 1.75 um, between the device rows |
+| NMOS row | diffusion hangs from y = 1.22 um, down to 0.36 um at most |
+| PMOS row | diffusion stands on y = 2.14 um, up to 3.42 um at most |
+| gap | 0.92 um between the rows, for gate contacts on two tracks |
 
-A device's width sets only the height of its diffusion, measured from the gap between the rows, so every sizing uses the same columns and wires. A device wider than its row is drawn as fingers, and each finger of a series stack has its own inner node in the CDL. Diffusion contacts sit next to the gap, where every device of the row has diffusion, so a narrow device beside a wide one still shares a contacted region. Where diffusion heights differ, the step keeps Gat.d from the narrower gate.
+A device's width sets only the height of its diffusion, measured from the gap between the rows, so every sizing uses the same columns and wires. A device wider than its row is drawn as fingers, and each finger of a series stack has its own inner node in the CDL. Where diffusion heights differ, the step keeps Gat.d from the narrower gate, and a contact below the narrower gate's diffusion keeps Cnt.c inside the step.
+
+A series stack drawn as fingers takes its gates in reverse order in every second finger, so that each input sits once next to the output node and once next to the supply. Without this, the input next to the output charges that finger's inner node on every cycle in which it arrives last, and the two DATA values of a dual-rail cycle draw different energy (9.3% at the typical corner on th22_x1 before the rule, in the cycle bench of the CI run at commit 97a4ade).
+
+## Tracks
+
+Every contact and every horizontal wire sits on one of seven Metal1 tracks, so that wires on neighbouring tracks keep M1.b and a gate contact keeps Cnt.e from both rows.
+
+| track | y (um) | holds |
+|---|---|---|
+| T1 | 0.73 | NMOS contacts, wires over the NMOS row |
+| T2 | 1.07 | NMOS contacts (also on a 0.30 um device), wires |
+| G1 | 1.44 | gate contacts, wires |
+| G2 | 1.92 | gate contacts, wires |
+| P1 | 2.29 | PMOS contacts (also on a 0.30 um device), wires |
+| P2 | 2.63 | PMOS contacts, wires |
+| P3 | 2.97 | PMOS contacts, wires |
+
+G1 and G2 lie on the router's Metal1 tracks (a multiple of 0.48 um), so a pin wire on either is easy to reach. Their poly pads are 0.18 um apart, so gates on the two tracks can have contacts side by side.
 
 ## Wiring and pins
 
-In-cell wiring runs vertically in Metal1 lanes over the contacts and gate columns, and horizontally in Metal2 on named tracks given by each cell's description. Supply lanes run straight into the rails. The LEF lists every Metal1 and Metal2 shape of a signal pin under its PIN and every other shape under OBS.
+Cells are wired in poly and Metal1, as the kit's are. A cell's description names its wires as paths through points such as `r3.T2` (region 3, track T2) or `c4>.G2` (column 4's gate contact on G2, with its pad on the column's right). Each step of a path keeps either its item or its track. A region gets a contact wherever its own net's metal crosses a track that its diffusion can hold. Neighbouring gates of one net can be joined by a poly bar across the gap at a gate track's height, under any Metal1. Supply wires run straight into the rails.
 
-Signal pins are Metal1 lanes labelled on the Metal1 pin (8/2) and text (8/25) purposes in the top cell. Each pin lane is moved onto a Metal2 router track (x a multiple of 0.42 um) and stretched over at least two Metal1 router tracks (y a multiple of 0.48 um), so the router has two crossings at which it can land a via. Shapes keep half of their layer's spacing from the cell's sides, so two abutted cells keep the full spacing.
+Metal2 is used only where a cell can't be wired otherwise. It runs vertically, centred on the kit's 0.48 um Metal2 tracks, and keeps M2.b plus half of M2.a from every pin's access column (an x of the router's 0.42 um Metal2 tracks that crosses the pin), so that a router wire fits on that column. Every Via1 and Metal2 shape is an obstruction in the LEF. The reason is the router: it places its own Via1 on a pin and can't see a cut that the LEF leaves out, and a horizontal Metal2 strap blocks every vertical Metal2 track that it crosses, so a cell wired in horizontal Metal2 pushes its neighbours' wiring up to Metal4.
+
+Signal pins are Metal1 only, and the pin is all of its net's Metal1, labelled on the Metal1 pin (8/2) and text (8/25) purposes in the top cell. Each pin covers at least two crossings of the router's tracks (Metal2 at a multiple of 0.42 um, Metal1 at a multiple of 0.48 um). Shapes keep half of their layer's spacing from the cell's sides, so two abutted cells keep the full spacing.
+
+The generator refuses a description that breaks these rules, with a message that names the net and the place, and writes nothing:
+
+| refused | found |
+|---|---|
+| Metal2 that runs horizontally | in the description, and again in the drawn shapes |
+| Metal2 off its 0.48 um track | in the drawn shapes |
+| Metal2 within the clearance of a pin's access column | in the drawn shapes |
+| a Via1 or Metal2 shape that is no LEF obstruction, or a pin on another layer than Metal1 | in the LEF text |
+| two nets on one track at one place, a step that leaves both its item and its track, a net in two pieces, a region that needs a contact and has none | in the description |
+| a pin with fewer than two router crossings, two nets closer than M1.b or Gat.b | in the drawn shapes |
+
+## Density
+
+th22_x1 at its start sizing, with eight fingers and a split keeper in each row, takes 11 sites (5.28 um), against the kit's 11 and 12 sites for sg13g2_mux2_2 and sg13g2_nor4_2 with as many fingers.
 
 ## Checks
 
