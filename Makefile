@@ -2,7 +2,6 @@
 
 PYTHON ?= python3
 BUILD := build
-FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc)
 
 .PHONY: all install layouts extract liberty block block-mux2 size views update signoff test clean
@@ -49,6 +48,7 @@ views:
 # The folder starts empty and the results are checked under temporary names,
 # so a failed run leaves no 6_final.odb or 6_final.gds behind.
 define route_block
+	@[ -f "$(FLOW_HOME)/Makefile" ] || { echo "block: set FLOW_HOME to the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
 	rm -rf $(1)
 	mkdir -p $(1)
 	$(3)

@@ -174,3 +174,32 @@ def test_bad_wiring_fails_before_drawing(th22, table, net, paths, message):
     description, fingers = th22
     with pytest.raises(UmdrilError, match=message):
         layout.draw(rewired(description, net, paths), fingers, table)
+
+
+def test_vertical_metal2_is_drawn_on_track(th22, table):
+    print("drawing th22_x1 with a vertical Metal2 run on Z")
+    description, fingers = th22
+    z = description.wires["Z"] + [("Metal2", ["r7.T2", "r7.G1"])]
+    drawn = layout.draw(rewired(description, "Z", z), fingers, table)
+    metal2 = [shape.box for shape in drawn.shapes if shape.layer == "Metal2"]
+    vias = [shape.box for shape in drawn.shapes if shape.layer == "Via1"]
+    assert len(metal2) == 1 and len(vias) == 2
+    assert (metal2[0][0] + metal2[0][2]) % (2 * template.METAL2_PITCH) == 0
+    text = lef_of(drawn)
+    assert "LAYER Via1 ;" in text and "LAYER Metal2 ;" in text
+    layout.check_wiring(drawn, text, table)
+
+
+def test_metal2_on_a_pin_column_is_refused(th22, table):
+    print("drawing th22_x1 with a Metal2 run on A's own access column")
+    description, fingers = th22
+    drawn = layout.draw(rewired(description, "A", [["c3>.G1", "c5<.G1"], ("Metal2", ["r4.G1", "r4.G2"])]), fingers, table)
+    with pytest.raises(UmdrilError, match="access column of pin A"):
+        layout.check_wiring(drawn, lef_of(drawn), table)
+
+
+def test_metal2_alone_does_not_join(th22, table):
+    print("running A through Metal2 to a point that leaves its last gate apart")
+    description, fingers = th22
+    with pytest.raises(UmdrilError, match="A is not joined"):
+        layout.draw(rewired(description, "A", [["c3>.G1", "c4.G1"], ("Metal2", ["c4.G1", "c4.P3"])]), fingers, table)

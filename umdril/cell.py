@@ -25,8 +25,20 @@ class Finger:
     length: int
 
 
+class Pins:
+    """Input and output pins of anything with a logic.Function."""
+
+    @property
+    def inputs(self):
+        return list(self.function.inputs)
+
+    @property
+    def outputs(self):
+        return list(self.function.outputs)
+
+
 @dataclasses.dataclass
-class Cell:
+class Cell(Pins):
     name: str
     ports: list
     devices: list
@@ -41,14 +53,6 @@ class Cell:
     source: Path
     function: logic.Function = None
     cycle: dict = None
-
-    @property
-    def inputs(self):
-        return list(self.function.inputs)
-
-    @property
-    def outputs(self):
-        return list(self.function.outputs)
 
 
 def load(name, cells_folder="cells"):

@@ -55,19 +55,11 @@ RAW = "cycle.raw"
 
 
 @dataclass
-class Bench:
+class Bench(cells.Pins):
     """What the bench needs of a cell: its name, logic and CYCLE."""
     name: str
     function: logic.Function
     cycle: dict
-
-    @property
-    def inputs(self):
-        return list(self.function.inputs)
-
-    @property
-    def outputs(self):
-        return list(self.function.outputs)
 
 
 def describe(name, inputs, outputs, cycle, statetable=None):

@@ -105,10 +105,6 @@ class Compactor:
         return offset
 
 
-def snap_up(value, grid=5):
-    return -(-value // grid) * grid
-
-
 def split_segments(cell):
     segments, current = [], []
     for entry in cell.columns:
@@ -234,6 +230,8 @@ def parse_wires(cell, regions, columns, order):
                         if track_a in T.RAILS or track_b in T.RAILS:
                             raise UmdrilError(f"{cell.name}: Metal2 of {net} can't reach a rail")
                         metal2.append((net, item_a, ys))
+                        for track in (track_a, track_b):
+                            occupy(item_a, track, net, f"the via at {name_of(item_a)}.{track}")
                         continue
                     vertical.append((net, item_a, ys))
                     for track in tracks:
@@ -332,6 +330,9 @@ def plan_contacts(cell, regions, columns, wiring, fingers, rules):
     for net, track, _, _, items in wiring["horizontal"]:
         for first, second in zip(items, items[1:]):
             join(("m", first, track), ("m", second, track))
+    heights = {y: track for track, y in T.TRACKS.items()}
+    for net, item, (low, high) in wiring["metal2"]:
+        join(("m", item, heights[low]), ("m", item, heights[high]))
     for region in regions:
         for kind, track, _ in region_contacts[region["index"]]:
             join(("region", region["index"], kind), ("m", ("r", region["index"]), track))
@@ -415,7 +416,7 @@ def draw(cell, fingers, rules):
 
     def alignment(item, x):
         if any(other == item for _, other, _ in wiring["metal2"]):
-            return (x, x + 1, T.METAL2_PITCH)
+            return (x - 1, x + 1, T.METAL2_PITCH)
         if cell.pins and any(name_of(item) == target for target in cell.pins.values()):
             return (x - half, x + half, T.ROUTER_M2_PITCH_X)
         return None

@@ -53,7 +53,7 @@ make
 make test
 ```
 
-`make` installs the Python packages that the flow and the tests import (klayout, numpy and pytest) into the Python that the Makefile uses, then draws every cell from the committed sizing, extracts the layouts, characterises them, writes the Verilog views and places and routes the block. The drawn layouts go to build/gds/, the netlists to build/cdl/, the abstracts to build/lef/, the extracted netlists to build/extracted/, the Liberty files to build/lib/, the Verilog views to build/verilog/ and the routed block to build/block/. The start sizing is drawn beside the final one under build/start/. `make test` does the same, then runs pytest and `signoff run signoff/umdril.toml`. It fails when either of them fails. `.ci/run` runs `make test` from an empty home folder and prints signoff/pending at the end.
+`make` installs the Python packages that the flow and the tests import (klayout, numpy and pytest) into the Python that the Makefile uses, then draws every cell from the committed sizing, extracts the layouts, characterises them, writes the Verilog views and places and routes the block. The drawn layouts go to build/gds/, the netlists to build/cdl/, the abstracts to build/lef/, the extracted netlists to build/extracted/, the Liberty files to build/lib/, the Verilog views to build/verilog/ and the routed block to build/block/. The start sizing is drawn beside the final one under build/start/. `make test` does the same, then runs pytest and `signoff run signoff/umdril.toml`. It fails when either of them fails. `.ci/run` runs `make test` from an empty home folder and prints signoff/pending at the end. Both commands need the tools listed under Tools you need, with `PDK_ROOT` set to the folder that holds ihp-sg13g2 and `FLOW_HOME` to the flow folder of OpenROAD-flow-scripts.
 
 You can also run the steps one at a time.
 
@@ -110,16 +110,16 @@ Each input is driven by the kit's sg13g2_buf_1 on a supply of its own, with a tr
 
 You can run a kit cell through the same bench by giving its function, for example `python3 -m umdril.cycle sg13g2_and2_1 --function X=A*B --cycle data0=B,A --cycle data1=A,B --netlist build/extracted/sg13g2_and2_1.spice --corner typ_1p20V_25C --folder build/runs/and2`. `signoff extract signoff/umdril.toml sg13g2_and2_1` writes that netlist.
 
-The th22_x1 figures below come from `signoff run` in the CI run of commit 6b865a9, at the typical corner (1.2 V, 25 C) and 10 fF. The sg13g2_and2_1 figures come from the same bench, run from the command line above on the same commit.
+The th22_x1 figures below come from `signoff run` in the CI run of commit 29bba73, at the typical corner (1.2 V, 25 C) and 10 fF. The sg13g2_and2_1 figures come from the same bench, run from the command line above on commit 6b865a9.
 
 | figure | th22_x1 | limit | sg13g2_and2_1 |
 |---|---|---|---|
-| delay_ps | 147.4 | at most 150 | 130.6 |
-| energy_fj | 32.74 | | 16.76 |
-| gap_pct | 9.31 | at most 2 (not met) | 3.74 |
-| numpy_pct | 0.008 | at most 1 | 0.003 |
+| delay_ps | 141.1 | at most 150 | 130.6 |
+| energy_fj | 31.52 | | 16.76 |
+| gap_pct | 0.28 | at most 2 | 3.74 |
+| numpy_pct | 0.012 | at most 1 | 0.003 |
 
-The gap of th22_x1 misses its row because B sits next to the output node in both fingers of each stack, so a cycle in which B arrives last draws 2.1 fJ more. The stacks are balanced together with the routed block. The rising edges of sg13g2_buf_1 reach the pins at 107 to 119 ps and the falling edges at 81 to 86 ps, so delay_ps reads up to 12% above the Liberty table at a straight 96.6 ps ramp. Both misses stand in signoff/pending.
+At the slow corner (1.08 V, 125 C) the same run gives 208.5 ps, 25.34 fJ, a gap of 0.34% and numpy_pct 0.013. Before its stacks were balanced, th22_x1 had B next to the output node in both fingers of each stack, and its gap was 9.31% at the typical corner (CI run of commit 6b865a9). In that run the rising edges of sg13g2_buf_1 reach the pins at 103 to 117 ps and the falling edges at 79 to 86 ps, so delay_ps reads up to 8% above the Liberty table at a straight 96.6 ps ramp (141.1 ps against 130.8 ps for B rising, in tests/test_bench_liberty.py).
 
 ## Routed block
 
@@ -148,7 +148,7 @@ signoff's routed check reads the two results through `[routed]` in signoff/umdri
 | ngspice | characterisation and the benches, with the kit's compiled device models |
 | OpenSTA and Yosys | reading the Liberty files in signoff's liberty check |
 | Magic | parasitic extraction through `signoff extract` |
-| OpenROAD-flow-scripts | placing and routing the block, with OpenROAD and KLayout, from `$FLOW_HOME` (default /opt/orfs/flow) |
+| OpenROAD-flow-scripts | placing and routing the block, with OpenROAD and KLayout. Set `FLOW_HOME` to its flow folder |
 | netgen | netlist comparison during sign-off |
 | KLayout | the kit's DRC decks, and the `klayout` Python module that draws the cells |
 | IHP SG13G2 kit | installed as ihp-sg13g2 under `$PDK_ROOT` |

@@ -2,40 +2,45 @@
 
 The routed block is a 16-input completion tree of 15 th22_x1, with an sg13g2_buf_1 on each input and one on the output. Beside it, the same netlist is routed with sg13g2_mux2_1 in place of each th22_x1 (A0 and S on A, A1 on B, X on Y). That mux computes A and B on the same nets, so it shows how a kit cell routes under the same configuration. Both floorplans are set by utilisation, so the mux2_1 block has the smaller core.
 
-The figures come from `make block NUM_CORES=4` and then `make block-mux2 NUM_CORES=4`, run on 2026-12-22 on this project's build machine with 8 cores, of which the flow used 4. The working tree was commit 97a4ade with the block files not yet committed, and build/ held th22_x1 as that commit draws it (14 sites, 6.72 by 3.78 um), with its GDS and LEF equal to a fresh `make layouts` of the commit. The tools were OpenROAD 26Q2 with OpenROAD-flow-scripts from /opt/orfs/flow, KLayout 0.30.8 and signoff 1.6c. Cell counts, areas and wire lengths are what block/figures.py wrote to build/block/figures.txt and build/block_mux2/figures.txt. DRC and LVS are signoff's routed check, run on each block right after it was built.
+## Runs
 
-| figure | th22_x1 block | mux2_1 block |
-|---|---|---|
-| th22_x1 or sg13g2_mux2_1 | 15 | 15 |
-| sg13g2_buf_1 | 17 | 17 |
-| sg13g2_fill_1 | 12 | 15 |
-| sg13g2_fill_2 | 5 | 8 |
-| sg13g2_fill_4 | 13 | 8 |
-| sg13g2_fill_8 | 19 | 13 |
-| instances in all | 81 | 76 |
-| die | 67.72 by 68.08 um (4611.1 um2) | 64.25 by 64.61 um (4151.8 um2) |
-| core | 30.24 by 30.24 um (914.5 um2) | 26.40 by 26.46 um (698.5 um2) |
-| cell area without fill | 504.4 um2 | 395.5 um2 |
-| utilisation | 55.2% | 56.6% |
-| Metal2 wire | 264.2 um | 367.1 um |
-| Metal3 wire | 262.3 um | 228.8 um |
-| Metal4 wire | 57.1 um | 0 |
-| Metal1, Metal5, TopMetal1 and TopMetal2 wire | 0 | 0 |
-| signal wire in all | 583.6 um | 596.0 um |
-| Via1 | 41 | 94 |
-| Via2 | 55 | 35 |
-| Via3 | 10 | 0 |
-| wall time of the make target | 52.2 s | 45.9 s |
-| routed check, DRC | 4 V1.a and 3 M2.c1 markers | no violation |
-| routed check, LVS | 308 devices match | 248 devices match |
+| column | run |
+|---|---|
+| th22_x1 | `make block` inside the `.ci/run` of commit 29bba73 on a fresh clone, 2026-12-22, 8 cores. th22_x1 is the redrawn cell of that commit (11 sites, wired in poly and Metal1) |
+| mux2_1 | `make block-mux2` in the working tree that became commit 29bba73, 2026-12-22, 8 cores, while pytest and signoff ran beside it |
+| th22_x1 before | `make block NUM_CORES=4` on the block files of commit 29bba73 with build/ holding th22_x1 as commit 97a4ade drew it (14 sites, wired in horizontal Metal2), 2026-12-22 |
 
-Wire length is the centre line of each routed segment of the signal nets, so the power ring and rails are not in it. It agrees with the totals that the detailed router prints to within 1 um, and the via counts equal its own. Both blocks hold exactly the instances of their netlist plus fill cells. The platform adds no tap or tie cell. Three earlier runs of `make block` on the same views, while the dont_touch hook and the constraint comments were still changing, gave the same figures.
+Cell counts, areas and wire lengths are what block/figures.py wrote to figures.txt in each run's build folder. DRC and LVS are signoff's routed check, run on each block right after it was built (for the mux2_1 block, with a copy of signoff/umdril.toml under build/ whose `[routed]` names build/block_mux2/). The tools were OpenROAD 26Q2 with OpenROAD-flow-scripts, KLayout 0.30.8 and signoff 1.6c.
 
-You can repeat the mux2_1 block's DRC and LVS with a copy of signoff/umdril.toml whose `name` is umdril_mux2 and whose `[routed]` names build/block_mux2/. Its uses/th22_x1 item then fails, because that block has no th22_x1.
+## Figures
 
-## What the markers are
+| figure | th22_x1 | mux2_1 | th22_x1 before |
+|---|---|---|---|
+| th22_x1 or sg13g2_mux2_1 | 15 | 15 | 15 |
+| sg13g2_buf_1 | 17 | 17 | 17 |
+| sg13g2_fill_1, _2, _4, _8 | 10, 6, 6, 15 | 15, 8, 8, 13 | 12, 5, 13, 19 |
+| instances in all | 69 | 76 | 81 |
+| die | 65.17 by 65.53 um (4269.9 um2) | 64.25 by 64.61 um (4151.8 um2) | 67.72 by 68.08 um (4611.1 um2) |
+| core | 27.36 by 26.46 um (723.9 um2) | 26.40 by 26.46 um (698.5 um2) | 30.24 by 30.24 um (914.5 um2) |
+| cell area without fill | 422.8 um2 | 395.5 um2 | 504.4 um2 |
+| utilisation | 58.4% | 56.6% | 55.2% |
+| Metal2 wire | 293.9 um | 367.1 um | 264.2 um |
+| Metal3 wire | 310.6 um | 228.8 um | 262.3 um |
+| Metal4 wire | 0 | 0 | 57.1 um |
+| Metal1, Metal5, TopMetal1 and TopMetal2 wire | 0 | 0 | 0 |
+| signal wire in all | 604.5 um | 596.0 um | 583.6 um |
+| Via1, Via2, Via3 | 79, 36, 0 | 94, 35, 0 | 41, 55, 10 |
+| wall time of the make target | 38 s | 44 s | 52 s |
+| routed check, DRC | no violation | no violation | 4 V1.a and 3 M2.c1 markers |
+| routed check, LVS | 338 devices match | 248 devices match | 308 devices match |
 
-Each marker lies on an input finger of a th22_x1, where the router's Via1 overlaps a Via1 cut that the cell draws and its LEF leaves out. The two cuts merge into one that is not 0.19 um square (V1.a), and at three of them the Metal2 no longer encloses the merged cut by the endcap rule (M2.c1).
+The core is a whole number of sites and rows, so its utilisation lands above the 55% asked for when the cells' total width does not fill the rows evenly (58.4% for the 11-site th22_x1). Wire length is the centre line of each routed segment of the signal nets, so the power ring and rails are not in it. tests/test_block.py compares it, layer by layer, with the totals that the detailed router prints, and the via counts with the router's own. Every block holds exactly the instances of its netlist plus fill cells, and the platform adds no tap or tie cell.
+
+The redrawn th22_x1 routes like the kit's mux: no Metal4, and 79 Via1 for the block's 79 signal pins (45 on th22_x1, 34 on the buffers). Its block uses 7% more cell area than the mux2_1 block, because th22_x1 is 11 sites against the mux's 10, and 1.4% more signal wire.
+
+## The markers of the earlier cell
+
+Each marker of the 14-site th22_x1 lay on an input finger, where the router's Via1 overlapped a Via1 cut that the cell drew and its LEF left out. The two cuts merged into one that was not 0.19 um square (V1.a), and at three of them the Metal2 no longer enclosed the merged cut by the endcap rule (M2.c1). The cell's horizontal Metal2 pins and straps also blocked the vertical Metal2 tracks over it, which is where the 57.1 um of Metal4 came from. doc/cell_template.md gives the wiring rule that replaced that style, and the generator refuses a description that breaks it.
 
 | instance | pin | marker centre (um) | rules |
 |---|---|---|---|
@@ -44,6 +49,6 @@ Each marker lies on an input finger of a th22_x1, where the router's Via1 overla
 | join9 | B | (39.92, 28.72) | V1.a, M2.c1 |
 | join12 | B | (33.20, 28.72) | V1.a, M2.c1 |
 
-The th22_x1 block also needs 57.1 um of Metal4 where the mux2_1 block needs none. The routing probe traced this to the cell's horizontal Metal2 pins and straps, which block the vertical Metal2 tracks over it. The same straps let the router reach most th22_x1 pins without a Via1 of its own. Of the 41 Via1 in the block, 34 sit on the buffers' pins and 7 on th22_x1 pins, so 38 of the 45 th22_x1 pins are reached on Metal2. Both follow from the cell's Metal2 wiring, which the redrawn th22_x1 moves to poly and Metal1.
+## Time
 
-The wall time is well inside the block's budget of 4 minutes on 8 cores. The flow's own step times add up to 13 s for the th22_x1 block and 9 s for the mux2_1 block, and the rest is OpenROAD and KLayout starting up and reading the kit for each step. Over four runs of `make block` on the shared machine the wall time ranged from 44.8 s to 52.2 s, and over four of `make block-mux2` from 43.0 s to 50.4 s.
+The block's budget is 4 minutes on 8 cores and 8 minutes on 2. runs/ci_time.md gives the time of `make block` in CI on both. In the 8-core run, the 19 steps whose logs state an elapsed time add up to 13.0 s of the 38 s. The rest is not broken down here.
