@@ -63,7 +63,7 @@ G1 and G2 lie on the router's Metal1 tracks (a multiple of 0.48 um), so a pin wi
 
 Cells are wired in poly and Metal1, as the kit's are. A cell's description names its wires as paths through points such as `r3.T2` (region 3, track T2) or `c4>.G2` (column 4's gate contact on G2, with its pad on the column's right). Each step of a path keeps either its item or its track. A region gets a contact wherever its own net's metal crosses a track that its diffusion can hold. Neighbouring gates of one net can be joined by a poly bar across the gap at a gate track's height, under any Metal1. Supply wires run straight into the rails.
 
-Metal2 is used only where a cell can't be wired otherwise. It runs vertically, centred on the kit's 0.48 um Metal2 tracks, and keeps M2.b plus half of M2.a from every pin's access column (an x of the router's 0.42 um Metal2 tracks that crosses the pin), so that a router wire fits on that column. Every Via1 and Metal2 shape is an obstruction in the LEF. The reason is the router: it places its own Via1 on a pin and can't see a cut that the LEF leaves out, and a horizontal Metal2 strap blocks every vertical Metal2 track that it crosses, so a cell wired in horizontal Metal2 pushes its neighbours' wiring up to Metal4.
+Metal2 is used only where a cell can't be wired otherwise. It runs vertically, centred on the kit's 0.48 um Metal2 tracks, and keeps M2.b plus half of M2.a from every pin's access column (an x of the router's 0.42 um Metal2 tracks that crosses the pin), so that a router wire fits on that column. A Via1's Metal1 pad (0.29 by 0.21 um) is taller than a track wire, so it fits only where the neighbouring tracks are free at that place, and the generator's spacing check refuses it elsewhere. Every Via1 and Metal2 shape is an obstruction in the LEF. The reason is the router: it places its own Via1 on a pin and can't see a cut that the LEF leaves out, and a horizontal Metal2 strap blocks every vertical Metal2 track that it crosses, so a cell wired in horizontal Metal2 pushes its neighbours' wiring up to Metal4.
 
 Signal pins are Metal1 only, and the pin is all of its net's Metal1, labelled on the Metal1 pin (8/2) and text (8/25) purposes in the top cell. Each pin covers at least two crossings of the router's tracks (Metal2 at a multiple of 0.42 um, Metal1 at a multiple of 0.48 um). Shapes keep half of their layer's spacing from the cell's sides, so two abutted cells keep the full spacing.
 
