@@ -31,7 +31,7 @@ def drawn_with(*shapes, pins=None):
 
 def lef_of(drawn):
     description = cell.Cell(name="probe", ports=["A", "VSS"], devices=[], groups={}, fingers={}, split_nets=set(),
-                            columns=[], wires={}, bars=[], pins={}, start={}, source=Path("cells/probe.py"))
+                            columns=[], wires={}, bars=[], start={}, source=Path("cells/probe.py"))
     return lef.text(drawn, description, set())
 
 

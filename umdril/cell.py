@@ -48,7 +48,6 @@ class Cell(Pins):
     columns: list
     wires: dict
     bars: list
-    pins: dict
     start: dict
     source: Path
     function: logic.Function = None
@@ -83,7 +82,7 @@ def load(name, cells_folder="cells"):
     return Cell(name=name, ports=list(module.PORTS), devices=devices, groups=dict(module.START),
                 fingers=dict(getattr(module, "FINGERS", {})), split_nets=set(getattr(module, "SPLIT_NETS", ())),
                 columns=list(module.COLUMNS), wires=dict(module.WIRES), bars=list(getattr(module, "BARS", [])),
-                pins=dict(getattr(module, "PINS", {})), start=dict(module.START), source=path,
+                start=dict(module.START), source=path,
                 function=function_of(module, path), cycle=dict(getattr(module, "CYCLE", {})))
 
 

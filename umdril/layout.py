@@ -95,7 +95,7 @@ class Compactor:
     def place(self, shapes, floor=None, align=None):
         offset = self.least_offset(shapes, floor)
 
-        # Move pin metal onto a router track, or Metal2 onto a kit track
+        # Move the item until a multiple of the pitch lies strictly inside (low, high)
         if align is not None:
             low, high, pitch = align
             while (offset + high - 1) // pitch * pitch <= offset + low:
@@ -414,16 +414,11 @@ def draw(cell, fingers, rules):
                     shapes.append(Shape("Metal1", net, (x - via // 2 - via_end, y - via // 2 - via_side, x + via // 2 + via_end, y + via // 2 + via_side)))
         return shapes
 
+    # Centre Metal2 on a kit track
     def alignment(item, x):
         if any(other == item for _, other, _ in wiring["metal2"]):
             return (x - 1, x + 1, T.METAL2_PITCH)
-        if cell.pins and any(name_of(item) == target for target in cell.pins.values()):
-            return (x - half, x + half, T.ROUTER_M2_PITCH_X)
         return None
-
-    for port, target in cell.pins.items():
-        if port not in cell.ports or not re.fullmatch(r"[rc]\d+", str(target)):
-            raise UmdrilError(f"{cell.name}: PINS maps {port} to {target!r}; give a port and a region or column like r0")
 
     compactor = Compactor(rules)
     region_x, column_x, pad_x, series_gaps = {}, {}, {}, []
