@@ -84,13 +84,15 @@ signoff:
 	@echo "==> signoff"
 	signoff run signoff/umdril.toml
 
-# Run pytest and sign-off even when the other fails
+# Run pytest and sign-off even when the other fails; the tests that read signoff's report run after it
 test: all
 	@echo "==> pytest"
 	@status=0; \
-	$(PYTHON) -m pytest -q tests || status=1; \
+	$(PYTHON) -m pytest -q -m "not after_signoff" tests || status=1; \
 	echo "==> signoff"; \
 	signoff run signoff/umdril.toml || status=1; \
+	echo "==> pytest after signoff"; \
+	$(PYTHON) -m pytest -q -m after_signoff tests || status=1; \
 	exit $$status
 
 clean:

@@ -17,6 +17,10 @@ module umdril_block (
     input in13,
     input in14,
     input in15,
+    input ko,
+    input nko,
+    input s0,
+    input nsl,
     output done
 );
 
@@ -24,6 +28,7 @@ module umdril_block (
     wire buffered8, buffered9, buffered10, buffered11, buffered12, buffered13, buffered14, buffered15;
     wire node0, node1, node2, node3, node4, node5, node6, node7;
     wire node8, node9, node10, node11, node12, node13, node14;
+    wire ko_buffered, nko_buffered, s0_buffered, nsl_buffered, q0, q1;
 
     // Buffer the inputs
     sg13g2_buf_1 input_buffer0 (.A(in0), .X(buffered0));
@@ -60,7 +65,19 @@ module umdril_block (
     th22_x1 join11 (.A(node6), .B(node7), .Y(node11));
     th22_x1 join12 (.A(node8), .B(node9), .Y(node12));
     th22_x1 join13 (.A(node10), .B(node11), .Y(node13));
-    th22_x1 join14 (.A(node12), .B(node13), .Y(node14));
+
+    // Buffer the register controls
+    sg13g2_buf_1 ko_buffer (.A(ko), .X(ko_buffered));
+    sg13g2_buf_1 nko_buffer (.A(nko), .X(nko_buffered));
+    sg13g2_buf_1 s0_buffer (.A(s0), .X(s0_buffered));
+    sg13g2_buf_1 nsl_buffer (.A(nsl), .X(nsl_buffered));
+
+    // Register the two halves of the tree as one dual-rail bit, one rail each
+    mtdreg_x1 rail0 (.D(node12), .KO(ko_buffered), .NKO(nko_buffered), .S0(s0_buffered), .NSL(nsl_buffered), .Q(q0));
+    mtdreg_x1 rail1 (.D(node13), .KO(ko_buffered), .NKO(nko_buffered), .S0(s0_buffered), .NSL(nsl_buffered), .Q(q1));
+
+    // Join the bit's rails at the root
+    th22_x1 join14 (.A(q0), .B(q1), .Y(node14));
 
     // Buffer the root
     sg13g2_buf_1 output_buffer (.A(node14), .X(done));

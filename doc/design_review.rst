@@ -32,8 +32,12 @@ loads. Extracted wiring can only make the delays longer.
      - Both write paths are gated by KO and NKO, which change only after the
        release. NKO comes from the new spgen_x1 output NKOR, and the rail
        keeps 12 devices.
-     - Not built yet. The spec row ``release`` (``tables.release_failed``)
-       at both corners and the rail study will cover it.
+     - mtdreg_x1 gates both write paths by KO and NKO.
+       ``tests/test_rail_rows.py`` stores a 0 during an all-one sleep and a
+       1 during an all-zero sleep on the extracted start sizing, with 30 fF
+       on Q, at both corners. The spec row ``release``
+       (``tables.release_failed``) and the rail study come with the tables
+       bench.
    * - 2
      - A fixed KOR lag of 10 ps loses a 1 captured during an all-zero sleep.
        The lag needed is about 110 ps at the typical corner, 200 ps at the
@@ -175,8 +179,13 @@ Section 1.2.
      - S0 falling and NSL rising are the constrained pins, each with a
        non-sequential setup against KO falling and NKO rising. An OpenSTA
        test shows one order passing and the other failing.
-     - Not built yet. The register Liberty, its OpenSTA test and the arcs
-       check will cover it.
+     - The register Liberty states the release as ``non_seq_setup_falling``
+       on S0 against KO and ``non_seq_setup_rising`` on NSL against NKO.
+       ``tests/test_release_sta.py`` runs OpenSTA on mtdreg_x1 with an
+       sg13g2_dlygate4sd3_1 on KO (or NKO), which passes, and on S0 (or
+       NSL), which fails. signoff's arcs check does not simulate
+       non-sequential constraints, so the spec row ``release_constraint``
+       of the tables bench will check the values.
    * - S2
      - The registers' cycle-energy gap cannot see unequal rail loads. After
        alternating spacers each DATA value charges both rails once a cycle,
@@ -196,16 +205,25 @@ Section 1.2.
      - The registers' max_capacitance has a floor taken from the kit's x1
        cells. The KOR and NKOR lag may move into a cell of its own, which the
        stage and the tables bench then use.
-     - Not built yet. The register Liberty, the ``spgen_x1_delay`` row and
-       the ``release`` and ``kor_lag`` rows will cover it.
+     - The register Liberty states max_capacitance = 0.03 pF on Q and
+       characterises the release at that load (a test in
+       ``tests/test_liberty.py`` reads it back).
+       ``tests/test_rail_rows.py`` runs every row of the rail's table on
+       the extracted start sizing with 30 fF on Q at both corners. The
+       ``spgen_x1_delay``, ``register_load``, ``release`` and ``kor_lag``
+       rows come with the tables bench.
    * - S4
      - The rail calls KO = 0 with a sleep asserted illegal, yet spgen_x1
        creates exactly that state during the KOR lag at every sleep.
      - KO = 0 with one sleep asserted is legal. Q shows that sleep's spacer
        and the stored value is lost. The Verilog model, the Liberty, the
        legal inputs and the sleep-delay bench all state it.
-     - Not built yet. The logic check of mtdreg_x1 and mtdreg2_x1 with
-       these legal inputs and the register cycle benches will cover it.
+     - signoff's logic check of mtdreg_x1 at both corners, with
+       ``legal = "(KO ^ NKO) & !(S0 & !NSL)"`` in signoff/umdril.toml,
+       agrees with the extracted netlist in every state, the KO = 0 sleeps
+       among them. The sleep arcs in that state are in the Liberty, and
+       ``tests/test_rail_rows.py`` runs them. mtdreg2_x1 is not drawn
+       yet, and the register cycle benches come next.
    * - S5
      - The outputs of spgen_x1 are unbalanced. With 10 fF on each output, a
        cycle that ends in an all-zero spacer charges NSL, NKOR, S0 and KOR

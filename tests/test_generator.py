@@ -158,3 +158,60 @@ def test_metal2_edge_margin():
             layout.check_edges("cell", [layout.Shape("Metal2", "Z", box), inside], 6720, margins)
         with pytest.raises(UmdrilError, match="cell edge"):
             layout.check_edges("cell", [inside, layout.Shape("Metal2", "Z", box)], 6720, margins)
+
+
+@pytest.fixture(scope="module")
+def rail(table):
+    description = cell.load("mtdreg_x1", ROOT / "cells")
+    fingers = cell.expand(description, cell.read_sizing(description, None), table)
+    return description, fingers
+
+
+def test_parallel_fingers_are_one_device(rail, th22):
+    print("writing the CDL of the rail, whose fingers share their nets, and of th22_x1, whose fingers don't")
+    description, fingers = rail
+    text = cdl.text(description, fingers)
+    assert len(fingers) == 22 and cdl.device_count(text) == 12 == cdl.merged_count(text)
+    assert "MMN_KO X KO nw VSS sg13_lv_nmos w=1.48u" in text and "MMP_Q X Q VDD VDD sg13_lv_pmos w=0.3u l=0.5u" in text
+    description, fingers = th22
+    assert cdl.device_count(cdl.text(description, fingers)) == len(fingers) == 18
+
+
+def test_split_column_takes_each_half_on_its_track(rail, table):
+    print("drawing the rail's split KO/NKO columns, then asking for their contacts on the wrong tracks")
+    description, fingers = rail
+    drawn = layout.draw(description, fingers, table)
+    poly = [shape for shape in drawn.shapes if shape.layer == "GatPoly" and shape.net in ("KO", "NKO")]
+    assert {shape.net for shape in poly} == {"KO", "NKO"}
+    top_of_ko = max(shape.box[3] for shape in poly if shape.net == "KO")
+    bottom_of_nko = min(shape.box[1] for shape in poly if shape.net == "NKO")
+    assert bottom_of_nko - top_of_ko == table.nm("Gat.b")
+    assert layout.gate_halves("KO", "NKO") == {"n": ("KO", ("G1",)), "p": ("NKO", ("G2",))}
+    assert layout.gate_halves("D", "D") == {"both": ("D", ("G1", "G2"))}
+
+    # KO's metal on G2 reaches no NMOS gate, whose contact only G1 takes
+    changed = cell.load("mtdreg_x1", ROOT / "cells")
+    changed.wires["KO"] = [["c9.G2", "c10.G2"]]
+    changed.wires["NKO"] = [["r11.P2", "r11.P3"]]
+    with pytest.raises(UmdrilError, match="KO is not joined: c10, c9 apart from its metal"):
+        layout.draw(changed, fingers, table)
+
+
+def test_bar_must_join_one_net(rail, table):
+    print("asking for a poly bar between the KO half and a D column")
+    description, fingers = rail
+    changed = cell.load("mtdreg_x1", ROOT / "cells")
+    changed.bars = changed.bars + [("c8", "c9", "G1")]
+    with pytest.raises(UmdrilError, match="joins Q to KO"):
+        layout.draw(changed, fingers, table)
+
+
+def test_row_chains_either_way(rail):
+    print("chaining a row whose first device is listed against its neighbours")
+    description, fingers = rail
+    by_name = {finger.device: finger for finger in fingers}
+    row = [by_name[name] for name in ("MP_S0.0", "MP_S0.1", "MP_NSL.0")]
+    assert layout.region_nets(description, row) == ["VDD", "po", "VDD", "Q"]
+    assert layout.region_nets(description, row[::-1]) == ["Q", "VDD", "po", "VDD"]
+    with pytest.raises(UmdrilError, match="don't chain"):
+        layout.region_nets(description, [by_name["MP_S0.0"], by_name["MN_KO.0"]])

@@ -1,17 +1,22 @@
 """Characteriser, Liberty writer and Verilog view tests"""
 
 import copy
+import hashlib
+import json
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from umdril import UmdrilError, cell, characterise, liberty, spice, verilog
+from conftest import load_case
+from umdril import UmdrilError, cell, characterise, constraints, liberty, spice, verilog
 from umdril.logic import Function
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 SLEWS, LOADS = list(characterise.SLEWS), list(characterise.LOADS)
 
 
@@ -177,7 +182,7 @@ def test_collect_checks_every_event_settled(th22):
                 for number, event in enumerate(group.events):
                     levels[characterise.node("v", tag, number, "y")] = event.outputs_after[0] * corner.vdd
     for number, (vector, state) in enumerate(states):
-        levels[characterise.name_of(f"v({characterise.node('n', characterise.node('leak', number), 'y')})")] = state * corner.vdd
+        levels[characterise.name_of(f"v({characterise.node('n', characterise.node('leak', number), 'y')})")] = state[0] * corner.vdd
     found = made_up_values(text, lambda name: levels[name])
     result = characterise.collect(th22, corner, plan, states, found)
     assert {(arc["related"], arc["edge"]) for arc in result["arcs"]} == {("A", "rise"), ("A", "fall"), ("B", "rise"), ("B", "fall")}
@@ -197,3 +202,239 @@ def test_collect_checks_every_event_settled(th22):
 def test_missing_netlist_fails(th22, tmp_path):
     with pytest.raises(UmdrilError, match="no extracted netlist"):
         characterise.measure(th22, tmp_path / "nokit.spice", spice.corner("typ_1p20V_25C"), tmp_path)
+
+
+# Registers
+
+REGISTER_LOADS = list(characterise.REGISTER_LOADS)
+
+
+def register_result(description, corner="typ_1p20V_25C"):
+    """A made-up characterisation of a register, with an arc for each of its function's edges and every constraint."""
+    function = description.function
+    arcs = {}
+    for found in function.arcs():
+        side = found.side(function.inputs, function.complements)
+        side = {pin: level for pin, level in side.items() if pin in function.support(found.output)}
+        key = (found.related, found.output, found.edge, tuple(sorted(side.items())))
+        delay = [[0.1 + 0.01 * row + 0.5 * load for load in REGISTER_LOADS] for row in range(len(SLEWS))]
+        arcs[key] = {"related": found.related, "output": found.output, "edge": "rise" if found.edge else "fall", "side": side,
+                     "state": list(found.before[len(function.inputs):]), "delay": delay,
+                     "transition": [[0.05 + load for load in REGISTER_LOADS] for _ in SLEWS], "energy": [[0.002] * len(REGISTER_LOADS) for _ in SLEWS]}
+    hidden = {"rise": [0.001] * len(SLEWS), "fall": [0.001] * len(SLEWS)}
+    pins = {pin: {"capacitance": 0.002, "hidden": {} if pin in function.complements else hidden} for pin in function.inputs}
+    entries = [{"type": each.type, "pin": each.pin, "related": each.related, "edge": each.edge, "load": 0.001,
+                "index": list(constraints.INDEX), "values": [[(0.05 + 0.1 * row - 0.02 * column) * (-1 if each.kind == "hold" else 1)
+                                                              for column in range(4)] for row in range(4)]}
+               for each in constraints.listed(description.constraints)]
+    leakage = [{"levels": dict(zip(function.inputs, vector)) | dict(zip(function.outputs, function.settle(vector, state)[1])), "pw": 100.0}
+               for vector, state in function.states()]
+    return {"cell": description.name, "corner": corner, "slews": SLEWS, "loads": REGISTER_LOADS, "arcs": list(arcs.values()),
+            "pins": pins, "leakage": leakage, "constraints": entries}
+
+
+@pytest.fixture(scope="module")
+def registers():
+    return {"mtdreg_x1": cell.load("mtdreg_x1", ROOT / "cells"), "mtdreg2_x1": load_case("mtdreg2_x1")}
+
+
+def register_library(registers, th22, result):
+    descriptions = registers | {"th22_x1": th22}
+    results = [register_result(registers["mtdreg2_x1"]), register_result(registers["mtdreg_x1"]), result]
+    areas = {"mtdreg2_x1": 50.8, "mtdreg_x1": 25.4, "th22_x1": 19.9584}
+    return liberty.library_text("umdril_test", spice.corner("typ_1p20V_25C"), results, descriptions, areas, "tests")
+
+
+def timing_of(pin, related, kind=None):
+    return [group for group in pin.all("timing") if group.attributes.get("related_pin") == related
+            and (kind is None or group.attributes.get("timing_type") == kind)]
+
+
+def test_register_library_reads_back(registers, th22, result):
+    print("writing the registers beside th22_x1 and reading them back")
+    library = liberty.read(register_library(registers, th22, result))
+    templates = {group.names[0]: group for group in library.groups if group.kind.endswith("template")}
+    assert {"delay_template_7x4", "delay_template_7x8", "power_template_7x4", "constraint_template_4x4"} <= set(templates)
+    assert templates["constraint_template_4x4"].attributes["variable_1"] == "constrained_pin_transition"
+    assert liberty.numbers(templates["delay_template_7x4"].attributes["index_2"], "test") == REGISTER_LOADS
+
+    bit = library.first("cell", "mtdreg2_x1")
+    table = bit.first("statetable")
+    assert table.names == ["D0 D1 KO S0 NSL", "IQ0 IQ1"]
+    assert len(table.attributes["table"].split(",")) == 11
+    q0 = bit.first("pin", "Q0")
+    assert q0.attributes["max_capacitance"] == "0.03"
+    assert q0.attributes["function"] == "!S0 & (!NSL | IQ0)"
+    (ko,) = timing_of(q0, "KO")
+    assert ko.attributes["timing_type"] == "rising_edge" and ko.attributes["timing_sense"] == "non_unate"
+    assert {kind.kind for kind in ko.groups} == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    assert timing_of(q0, "D0")[0].attributes["timing_type"] == "combinational"
+    assert not timing_of(q0, "D1") and not timing_of(q0, "NKO")
+    assert all(group.attributes["timing_type"] == "combinational" for related in ("S0", "NSL") for group in timing_of(q0, related))
+
+
+def test_constraint_group_reads_back(registers, th22, result):
+    print("reading back the constraint groups of mtdreg_x1")
+    rail = liberty.read(register_library(registers, th22, result)).first("cell", "mtdreg_x1")
+    made = register_result(registers["mtdreg_x1"])["constraints"]
+    data = rail.first("pin", "D")
+    for kind in ("setup_falling", "hold_falling"):
+        (group,) = timing_of(data, "KO", kind)
+        for edge in ("rise", "fall"):
+            table = group.first(f"{edge}_constraint", "constraint_template_4x4")
+            expected = next(entry for entry in made if (entry["type"], entry["edge"]) == (kind, edge))["values"]
+            assert liberty.numbers(table.attributes["values"], "test") == pytest.approx([value for row in expected for value in row])
+            assert liberty.numbers(table.attributes["index_1"], "test") == list(constraints.INDEX)
+    (release,) = timing_of(rail.first("pin", "S0"), "KO", "non_seq_setup_falling")
+    assert release.first("fall_constraint") and not release.first("rise_constraint")
+    (release,) = timing_of(rail.first("pin", "NSL"), "NKO", "non_seq_setup_rising")
+    assert release.first("rise_constraint") and not release.first("fall_constraint")
+    assert not rail.first("pin", "NKO").all("timing") and not rail.first("pin", "NKO").all("internal_power")
+
+
+def test_register_library_passes_sta_and_yosys(registers, th22, result, tmp_path):
+    print("reading the library with OpenSTA and Yosys")
+    path = tmp_path / "umdril_test.lib"
+    path.write_text(register_library(registers, th22, result))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"cells: [llength [get_lib_cells umdril_test/*]]\"\n")
+    for command in (["sta", "-no_splash", "-exit", str(script)], ["yosys", "-p", f"read_liberty -lib {path}"]):
+        if not shutil.which(command[0]):
+            pytest.fail(f"{command[0]} is not on PATH")
+        done = subprocess.run(command, capture_output=True, text=True, cwd=tmp_path)
+        output = done.stdout + done.stderr
+        print(output[-500:])
+        assert done.returncode == 0, output
+        assert not re.search(r"warning|error", output, re.I), output
+    assert "cells: 3" in subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True).stdout
+
+
+@pytest.mark.parametrize("damage", ["no_values", "short_row", "text", "unknown_type", "twice"])
+def test_garbled_constraint_fails(registers, th22, result, damage):
+    print(f"writing a register whose constraint is damaged: {damage}")
+    broken = register_result(registers["mtdreg_x1"])
+    entry = broken["constraints"][0]
+    if damage == "no_values":
+        del entry["values"]
+    elif damage == "short_row":
+        entry["values"][2] = entry["values"][2][:3]
+    elif damage == "text":
+        entry["values"][1][1] = "fast"
+    elif damage == "unknown_type":
+        entry["type"] = "setup_sideways"
+    elif damage == "twice":
+        broken["constraints"].append(dict(entry))
+    with pytest.raises(UmdrilError):
+        liberty.cell_text(broken, registers["mtdreg_x1"], 25.4)
+
+
+def test_register_specify_block(registers, th22, result):
+    print("writing the register's Verilog timing from its Liberty")
+    library = liberty.read(register_library(registers, th22, result))
+    delays = verilog.path_delays(library, "mtdreg_x1", "test")
+    assert set(delays) == {("D", "Q"), ("KO", "Q"), ("S0", "Q"), ("NSL", "Q")}
+    checks = verilog.timing_checks(library, "mtdreg_x1", "test")
+    assert set(checks) == {("D", "posedge", "KO", "negedge"), ("D", "negedge", "KO", "negedge")}
+    setup, hold = checks["D", "posedge", "KO", "negedge"]
+    made = {(entry["type"], entry["edge"]): entry["values"] for entry in register_result(registers["mtdreg_x1"])["constraints"]}
+    for value, kind in ((setup, "setup_falling"), (hold, "hold_falling")):
+        table = [number for row in made[kind, "rise"] for number in row]
+        assert min(table) <= value <= max(table)
+    text = verilog.view((ROOT / "models/mtdreg_x1.v").read_text(), "mtdreg_x1", delays, "models/mtdreg_x1.v", "lib/test.lib", checks)
+    assert f"$setuphold(negedge KO, posedge D, {setup:.3f}, {hold:.3f});" in text
+    assert "(KO => Q) = (" in text
+
+
+# th22_x1 as first characterised
+
+def normalised_deck(description, corner):
+    control, circuits, _, _ = characterise.deck(description, ROOT / "NETLIST", corner)
+    texts = [(f"th22_x1_{corner.name}.sp", control)] + sorted(circuits.items())
+    digest = hashlib.sha256()
+    for name, text in texts:
+        text = text.replace(str((ROOT / "NETLIST").resolve()), "NETLIST").replace(str(spice.pdk_root()), "PDK_ROOT")
+        digest.update(f"{name}\n{text}".encode())
+    return digest.hexdigest()
+
+
+def test_th22_decks_unchanged(th22):
+    print("comparing the decks of th22_x1 with those of its committed Liberty")
+    expected = json.loads((CASES / "th22_x1_decks.json").read_text())
+    for corner in spice.corners():
+        assert normalised_deck(th22, corner) == expected[corner.name], corner.name
+
+
+def test_th22_liberty_unchanged(th22):
+    print("turning th22_x1's ngspice values into Liberty again")
+    corner = spice.corner("typ_1p20V_25C")
+    _, _, plan, states = characterise.deck(th22, "unused.spice", corner)
+    found = json.loads((CASES / "th22_x1_typ_1p20V_25C.values.json").read_text())
+    result = characterise.collect(th22, corner, plan, states, found)
+    expected = (CASES / "th22_x1_typ_1p20V_25C.lib").read_text()
+    text = liberty.library_text("umdril_typ_1p20V_25C", corner, [result], {"th22_x1": th22}, {"th22_x1": 19.9584}, "python3 -m umdril liberty")
+    assert text == expected
+
+
+def test_register_deck_drives_the_complement(registers):
+    print("writing the register's deck and checking that NKO follows KO")
+    rail = registers["mtdreg_x1"]
+    corner = spice.corner("typ_1p20V_25C")
+    control, circuits, plan, states = characterise.deck(rail, "unused.spice", corner)
+    assert {group.pin for groups in plan.values() for group in groups} == {"D", "KO", "S0", "NSL"}
+    text = "".join(circuits.values())
+    for tag in re.findall(r"^vin_(\S+)_ko \S+ 0 pwl", text, re.M):
+        ko = re.search(rf"^vin_{tag}_ko \S+ 0 pwl\((.*)\)$", text, re.M)[1].split()
+        nko = re.search(rf"^vin_{tag}_nko \S+ 0 pwl\((.*)\)$", text, re.M)[1].split()
+        assert ko[0::2] == nko[0::2]
+        assert all(float(a) + float(b) == pytest.approx(corner.vdd) for a, b in zip(ko[1::2], nko[1::2]))
+
+    # Every load of a table runs in one circuit, and only the lightest walks the edges that move no output
+    for groups in plan.values():
+        for group in groups:
+            loads = [load for _, load in group.columns]
+            assert loads == list(characterise.REGISTER_LOADS) if any(event.table and event.outputs_before != event.outputs_after
+                                                                      for event in group.events) else loads == [0.001]
+            assert len({group.circuit for group in groups}) == len(groups)
+
+
+def test_register_collect(registers):
+    print("collecting made-up figures of mtdreg_x1")
+    rail = registers["mtdreg_x1"]
+    corner = spice.corner("typ_1p20V_25C")
+    control, circuits, plan, states = characterise.deck(rail, "unused.spice", corner)
+    levels = {}
+    for row, groups in plan.items():
+        for group in groups:
+            for column, _ in group.columns:
+                tag = characterise.node(group.tag, row, column)
+                for number, event in enumerate(group.events):
+                    levels[characterise.node("v", tag, number, "q")] = event.outputs_after[0] * corner.vdd
+    for number, (vector, state) in enumerate(states):
+        levels[characterise.name_of(f"v({characterise.node('n', characterise.node('leak', number), 'q')})")] = rail.function.settle(vector, state)[1][0] * corner.vdd
+    text = control + "".join(circuits.values())
+    result = characterise.collect(rail, corner, plan, states, made_up_values(text, lambda name: levels[name]))
+    assert result["loads"] == list(characterise.REGISTER_LOADS)
+    assert result["pins"]["NKO"]["capacitance"] > 0 and result["pins"]["NKO"]["hidden"] == {}
+    assert all(arc["related"] != "NKO" and "NKO" not in arc["side"] for arc in result["arcs"])
+    assert {(arc["related"], arc["edge"]) for arc in result["arcs"]} == {(pin, edge) for pin in ("D", "KO", "S0", "NSL") for edge in ("rise", "fall")}
+    assert all(value is not None for arc in result["arcs"] for row in arc["delay"] for value in row)
+
+
+def test_sta_times_the_release_against_ko(registers, th22, result, tmp_path):
+    print("timing the release of one mtdreg_x1 in OpenSTA")
+    library = tmp_path / "umdril_test.lib"
+    library.write_text(register_library(registers, th22, result))
+    (tmp_path / "stage.v").write_text("module stage (d, ko, nko, s0, nsl, q);\n  input d, ko, nko, s0, nsl;\n  output q;\n"
+                                      "  mtdreg_x1 r (.D(d), .KO(ko), .NKO(nko), .S0(s0), .NSL(nsl), .Q(q));\nendmodule\n")
+    script = tmp_path / "release.tcl"
+    script.write_text(f"read_liberty {library}\nread_verilog {tmp_path / 'stage.v'}\nlink_design stage\n"
+                      "create_clock -name ko -period 10 -waveform {0 5} [get_ports ko]\n"
+                      "create_clock -name nko -period 10 -waveform {5 10} [get_ports nko]\n"
+                      "set_input_delay 1 -clock ko [get_ports {s0 nsl d}]\n"
+                      "report_checks -to r/S0 -format full\nreport_checks -to r/NSL -format full\n")
+    done = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    reports = done.stdout.split("Startpoint:")[1:]
+    assert len(reports) == 2, done.stdout + done.stderr
+    assert "v r/S0 (mtdreg_x1)" in reports[0] and "v r/KO (mtdreg_x1)" in reports[0]
+    assert "^ r/NSL (mtdreg_x1)" in reports[1] and "^ r/NKO (mtdreg_x1)" in reports[1]
+    assert all("library non-sequential setup time" in report for report in reports)

@@ -135,8 +135,9 @@ def views(arguments):
         if not model.is_file():
             raise UmdrilError(f"{model}: no Verilog model for {name}")
         delays = verilog.path_delays(library, name, library_path)
-        files[out / "verilog" / f"{name}.v"] = verilog.view(model.read_text(), name, delays, model.as_posix(), f"lib/{library_path.name}")
-        print(f"views: {name}, {len(delays)} path delays from {library_path.name}")
+        checks = verilog.timing_checks(library, name, library_path)
+        files[out / "verilog" / f"{name}.v"] = verilog.view(model.read_text(), name, delays, model.as_posix(), f"lib/{library_path.name}", checks)
+        print(f"views: {name}, {len(delays)} path delays and {len(checks)} timing checks from {library_path.name}")
     write_all(files)
 
 

@@ -1,5 +1,6 @@
 """CDL netlist writer"""
 
+from . import UmdrilError
 from .cell import KINDS
 
 
@@ -12,12 +13,25 @@ def text(cell, fingers, generator="umdril.cdl"):
         f".SUBCKT {cell.name} {' '.join(cell.ports)}",
         f"*.PININFO {pininfo}",
     ]
-    for finger in fingers:
-        bulk = "VSS" if finger.kind == "n" else "VDD"
-        lines.append(f"M{finger.name} {finger.drain} {finger.gate} {finger.source} {bulk} {KINDS[finger.kind]} "
-                     f"w={finger.width / 1000:g}u l={finger.length / 1000:g}u ng=1")
+    for name, drain, gate, source, kind, width, length in merged(fingers):
+        bulk = "VSS" if kind == "n" else "VDD"
+        lines.append(f"M{name} {drain} {gate} {source} {bulk} {KINDS[kind]} w={width / 1000:g}u l={length / 1000:g}u ng=1")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
+
+
+def merged(fingers):
+    """Devices as LVS sees them: the fingers of one device that share all their nets are one device of their summed width."""
+    groups = {}
+    for finger in fingers:
+        device = finger.device.split(".")[0]
+        groups.setdefault((device, finger.gate, frozenset((finger.drain, finger.source))), []).append(finger)
+    devices = []
+    for (device, _, _), parts in groups.items():
+        first = parts[0]
+        name = device if len(parts) > 1 else first.name
+        devices.append((name, first.drain, first.gate, first.source, first.kind, sum(part.width for part in parts), first.length))
+    return devices
 
 
 def outputs(cell):
@@ -29,3 +43,19 @@ def outputs(cell):
 def device_count(netlist):
     """Transistor lines of a CDL text."""
     return sum(1 for line in netlist.splitlines() if line[:1].upper() == "M")
+
+
+def merged_count(netlist):
+    """Transistors of a CDL text once parallel fingers are merged, as LVS merges them: lines with one model,
+    gate, bulk and length between the same two nets count once."""
+    kinds = set()
+    for number, line in enumerate(netlist.splitlines(), 1):
+        if line[:1].upper() != "M":
+            continue
+        words = line.split()
+        lengths = [word for word in words if word.lower().startswith("l=")]
+        if len(words) < 6 or len(lengths) != 1:
+            raise UmdrilError(f"CDL line {number} is no transistor line: {line!r}")
+        _, drain, gate, source, bulk, model = words[:6]
+        kinds.add((model, gate, bulk, frozenset((drain, source)), lengths[0].lower()))
+    return len(kinds)

@@ -3,6 +3,7 @@
 import dataclasses
 import importlib.util
 import math
+import sys
 import tomllib
 from pathlib import Path
 
@@ -52,6 +53,10 @@ class Cell(Pins):
     source: Path
     function: logic.Function = None
     cycle: dict = None
+    complements: dict = dataclasses.field(default_factory=dict)
+    keep_order: set = dataclasses.field(default_factory=set)
+    template: str = None
+    constraints: list = dataclasses.field(default_factory=list)
 
 
 def load(name, cells_folder="cells"):
@@ -61,10 +66,18 @@ def load(name, cells_folder="cells"):
         raise UmdrilError(f"{path}: no such cell description")
     spec = importlib.util.spec_from_file_location(f"umdril_cell_{name}", path)
     module = importlib.util.module_from_spec(spec)
+
+    # A description may import the parts that several cells share from cells/parts/, always afresh
+    # from its own folder
+    sys.path.insert(0, str(Path(cells_folder).resolve()))
+    for loaded in [key for key in sys.modules if key == "parts" or key.startswith("parts.")]:
+        del sys.modules[loaded]
     try:
         spec.loader.exec_module(module)
     except Exception as error:
         raise UmdrilError(f"{path}: can't be read ({error})") from error
+    finally:
+        sys.path.remove(str(Path(cells_folder).resolve()))
     missing = [key for key in ("PORTS", "DEVICES", "START", "COLUMNS", "WIRES") if not hasattr(module, key)]
     if missing:
         raise UmdrilError(f"{path}: missing {', '.join(missing)}")
@@ -83,7 +96,9 @@ def load(name, cells_folder="cells"):
                 fingers=dict(getattr(module, "FINGERS", {})), split_nets=set(getattr(module, "SPLIT_NETS", ())),
                 columns=list(module.COLUMNS), wires=dict(module.WIRES), bars=list(getattr(module, "BARS", [])),
                 start=dict(module.START), source=path,
-                function=function_of(module, path), cycle=dict(getattr(module, "CYCLE", {})))
+                function=function_of(module, path), cycle=dict(getattr(module, "CYCLE", {})),
+                complements=dict(getattr(module, "COMPLEMENTS", {})), keep_order=set(getattr(module, "KEEP_ORDER", ())),
+                template=getattr(module, "TEMPLATE", None), constraints=list(getattr(module, "CONSTRAINTS", [])))
 
 
 def function_of(module, path):
@@ -93,7 +108,7 @@ def function_of(module, path):
     outputs = dict(module.FUNCTION)
     inputs = [port for port in module.PORTS if port not in ("VDD", "VSS") and port not in outputs]
     try:
-        return logic.Function(inputs, outputs, getattr(module, "STATETABLE", None))
+        return logic.Function(inputs, outputs, getattr(module, "STATETABLE", None), getattr(module, "COMPLEMENTS", None))
     except UmdrilError as error:
         raise UmdrilError(f"{path}: {error}") from None
 
@@ -127,9 +142,10 @@ def read_sizing(cell, path):
 
 
 def stack_gates(cell, group, kind):
-    """Gates of a fingered series stack from its output to its supply, or None for a group that is no stack."""
+    """Gates of a fingered series stack from its output to its supply, or None for a group that is no stack
+    or that keeps its order in every finger (KEEP_ORDER)."""
     stack = [device for device in cell.devices if device["group"] == group and device["kind"] == kind]
-    if cell.fingers.get(group, 1) < 2 or len(stack) < 2:
+    if cell.fingers.get(group, 1) < 2 or len(stack) < 2 or group in cell.keep_order:
         return None
     for upper, lower in zip(stack, stack[1:]):
         shared = {upper["drain"], upper["source"]} & {lower["drain"], lower["source"]} & cell.split_nets

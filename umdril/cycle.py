@@ -140,7 +140,7 @@ def plan(bench):
     """Phases, input edges and settled intervals of the run, from the function and CYCLE."""
     function, inputs = bench.function, bench.inputs
     vector = (0,) * len(inputs)
-    state, shown = function.settle(vector, 0)
+    state, shown = function.settle(vector)
     if state is None:
         raise UmdrilError(f"{bench.name}: the function has no state with every input low")
     result = Plan(phases=[Phase("lead-in", 0.0, PHASE_NS)])

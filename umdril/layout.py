@@ -120,20 +120,20 @@ def split_segments(cell):
 
 
 def region_nets(cell, devices):
-    """Nets of the diffusion regions along one row of a segment."""
+    """Nets of the diffusion regions along one row of a segment: the one way of turning each device
+    that chains them all, trying both ways of the first."""
     if len(devices) == 1:
         return [devices[0].source, devices[0].drain]
-    first, second = devices[0], devices[1]
-    shared = {first.source, first.drain} & {second.source, second.drain}
-    if not shared:
-        raise UmdrilError(f"{cell.name}: {first.name} and {second.name} share no diffusion")
-    right = sorted(shared)[0]
-    nets = [first.drain if right == first.source else first.source, right]
-    for device in devices[1:]:
-        if nets[-1] not in (device.source, device.drain):
-            raise UmdrilError(f"{cell.name}: {device.name} doesn't touch {nets[-1]} on its left")
-        nets.append(device.drain if nets[-1] == device.source else device.source)
-    return nets
+    first = devices[0]
+    for left in (first.source, first.drain):
+        nets = [left, first.drain if left == first.source else first.source]
+        for device in devices[1:]:
+            if nets[-1] not in (device.source, device.drain):
+                break
+            nets.append(device.drain if nets[-1] == device.source else device.source)
+        else:
+            return nets
+    raise UmdrilError(f"{cell.name}: the devices {', '.join(device.name for device in devices)} don't chain in one diffusion")
 
 
 def items_of(cell, fingers):
@@ -149,8 +149,8 @@ def items_of(cell, fingers):
         n_row = [by_name[pair[0]] for pair in segment]
         p_row = [by_name[pair[1]] for pair in segment]
         for n_finger, p_finger in zip(n_row, p_row):
-            if n_finger.kind != "n" or p_finger.kind != "p" or n_finger.gate != p_finger.gate:
-                raise UmdrilError(f"{cell.name}: column {n_finger.device}, {p_finger.device} needs an NMOS and a PMOS on one gate net")
+            if n_finger.kind != "n" or p_finger.kind != "p":
+                raise UmdrilError(f"{cell.name}: column {n_finger.device}, {p_finger.device} needs an NMOS over a PMOS")
             if n_finger.length != p_finger.length:
                 raise UmdrilError(f"{cell.name}: column {n_finger.device}, {p_finger.device} has two gate lengths")
         n_nets, p_nets = region_nets(cell, n_row), region_nets(cell, p_row)
@@ -166,10 +166,27 @@ def items_of(cell, fingers):
             order.append(("r", region["index"]))
             if right is not None:
                 column = {"index": len(columns), "segment": segment_index, "position": right,
-                          "n": n_row[right], "p": p_row[right], "gate": n_row[right].gate, "length": n_row[right].length}
+                          "n": n_row[right], "p": p_row[right], "length": n_row[right].length,
+                          "halves": gate_halves(n_row[right].gate, p_row[right].gate)}
                 columns.append(column)
                 order.append(("c", column["index"]))
     return segments, regions, columns, order
+
+
+def gate_halves(n_gate, p_gate):
+    """{half: (net, gate tracks its contact may take)}: one poly for a column on one net, else a split column
+    whose NMOS gate takes its contact on G1 and whose PMOS gate takes it on G2."""
+    if n_gate == p_gate:
+        return {"both": (n_gate, T.GATE_TRACKS)}
+    return {"n": (n_gate, ("G1",)), "p": (p_gate, ("G2",))}
+
+
+def half_on(column, track):
+    """The half of a column whose poly reaches a gate track."""
+    for half, (_, tracks) in column["halves"].items():
+        if track in tracks:
+            return half
+    return None
 
 
 def name_of(item):
@@ -304,7 +321,10 @@ def plan_contacts(cell, regions, columns, wiring, fingers, rules):
     gate_contacts = {}
     for column in columns:
         item = ("c", column["index"])
-        gate_contacts[column["index"]] = [track for track in T.GATE_TRACKS if metal.get((item, track)) == column["gate"]]
+        found = []
+        for half, (net, tracks) in column["halves"].items():
+            found += [(half, track) for track in tracks if metal.get((item, track)) == net]
+        gate_contacts[column["index"]] = found
 
     # Join everything through metal, contacts, bars and rails
     parent = {}
@@ -337,8 +357,8 @@ def plan_contacts(cell, regions, columns, wiring, fingers, rules):
         for kind, track, _ in region_contacts[region["index"]]:
             join(("region", region["index"], kind), ("m", ("r", region["index"]), track))
     for column in columns:
-        for track in gate_contacts[column["index"]]:
-            join(("column", column["index"]), ("m", ("c", column["index"]), track))
+        for half, track in gate_contacts[column["index"]]:
+            join(("column", column["index"], half), ("m", ("c", column["index"]), track))
 
     bars = []
     for bar in cell.bars:
@@ -351,10 +371,12 @@ def plan_contacts(cell, regions, columns, wiring, fingers, rules):
         a, b = int(match_a.group(1)), int(match_b.group(1))
         if b != a + 1 or b >= len(columns) or columns[a]["segment"] != columns[b]["segment"]:
             raise UmdrilError(f"{cell.name}: bar {first} to {second} must join neighbouring columns of one segment")
-        if columns[a]["gate"] != columns[b]["gate"]:
-            raise UmdrilError(f"{cell.name}: bar {first} to {second} joins {columns[a]['gate']} to {columns[b]['gate']}")
-        join(("column", a), ("column", b))
-        bars.append((a, b, track))
+        half_a, half_b = half_on(columns[a], track), half_on(columns[b], track)
+        net_a, net_b = columns[a]["halves"][half_a][0], columns[b]["halves"][half_b][0]
+        if net_a != net_b:
+            raise UmdrilError(f"{cell.name}: bar {first} to {second} on {track} joins {net_a} to {net_b}")
+        join(("column", a, half_a), ("column", b, half_b))
+        bars.append((a, b, track, net_a))
 
     # Every terminal of a net in one piece
     terminals = defaultdict(list)
@@ -363,10 +385,14 @@ def plan_contacts(cell, regions, columns, wiring, fingers, rules):
             if needs_contact(region[kind]):
                 terminals[region[kind]].append((("region", region["index"], kind), f"r{region['index']}"))
     for column in columns:
-        terminals[column["gate"]].append((("column", column["index"]), f"c{column['index']}"))
+        for half, (net, _) in column["halves"].items():
+            terminals[net].append((("column", column["index"], half), f"c{column['index']}"))
     for net in SUPPLIES.values():
         if net in terminals:
             terminals[net].append((("rail", net), f"the {net} rail"))
+    for (item, track), net in sorted(metal.items()):
+        if net in terminals:
+            terminals[net].append((("m", item, track), f"its metal at {name_of(item)}.{track}"))
     for net, nodes in terminals.items():
         groups = defaultdict(list)
         for node, label in nodes:
@@ -466,9 +492,15 @@ def draw(cell, fingers, rules):
         side = wiring["sides"].get(index, "")
         centre = {">": PAD_HALF, "<": length - PAD_HALF}.get(side, length // 2) if length < 2 * PAD_HALF else length // 2
         centre = centre // 5 * 5
-        net = column["gate"]
-        shapes = [Shape("GatPoly", net, (0, bottom, length, top), owner)]
-        for track in gate_contacts[index]:
+        halves = column["halves"]
+        if "both" in halves:
+            shapes = [Shape("GatPoly", halves["both"][0], (0, bottom, length, top), owner)]
+        else:
+            # A split column: the poly is cut between the gate tracks, which keeps Gat.b between the two pads
+            shapes = [Shape("GatPoly", halves["n"][0], (0, bottom, length, T.TRACKS["G1"] + PAD_HALF), owner),
+                      Shape("GatPoly", halves["p"][0], (0, T.TRACKS["G2"] - PAD_HALF, length, top), owner)]
+        for part, track in gate_contacts[index]:
+            net = halves[part][0]
             y = T.TRACKS[track]
             shapes.append(Shape("GatPoly", net, (centre - PAD_HALF, y - PAD_HALF, centre + PAD_HALF, y + PAD_HALF), owner))
             shapes.append(Shape("Cont.poly", net, (centre - half, y - half, centre + half, y + half)))
@@ -505,9 +537,8 @@ def draw(cell, fingers, rules):
         shapes.append(Shape("Metal1", net, (metal_x(first) - half, y - half, metal_x(second) + half, y + half)))
 
     # Poly bars between neighbouring gates
-    for first, second, track in bars:
+    for first, second, track, net in bars:
         y = T.TRACKS[track]
-        net = columns[first]["gate"]
         shapes.append(Shape("GatPoly", net, (column_x[first], y - PAD_HALF, column_x[second] + columns[second]["length"], y + PAD_HALF)))
 
     # Diffusion of each segment

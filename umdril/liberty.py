@@ -8,6 +8,10 @@ from . import UmdrilError
 TEMPLATE = "delay_template_7x8"
 POWER_TEMPLATE = "power_template_7x8"
 PASSIVE_TEMPLATE = "passive_power_template_7"
+CONSTRAINT_TEMPLATE = "constraint_template_4x4"
+
+# Timing types of the constraint groups that an input pin carries
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "non_seq_setup_rising", "non_seq_setup_falling")
 
 
 def number(value, where):
@@ -64,7 +68,17 @@ def mean(entries, key, where):
             for row in range(len(first))]
 
 
-def timing_groups(result, function, output, related):
+def timing_type(result, function, related):
+    """rising_edge or falling_edge for a pin that other pins are set up and held against and that moves outputs on one
+    of its edges only, as a latch enable does; else combinational."""
+    clocks = {entry["related"] for entry in result.get("constraints", []) if not entry["type"].startswith("non_seq")}
+    edges = {arc.before[function.inputs.index(related)] == 0 for arc in function.arcs() if arc.related == related}
+    if related in clocks and len(edges) == 1:
+        return "rising_edge" if edges == {True} else "falling_edge"
+    return "combinational"
+
+
+def timing_groups(result, function, output, related, template=TEMPLATE):
     """Timing groups of one output and related pin: one with no condition, holding the slowest side state of each edge,
     and one for each side state where an edge has more than one."""
     where = f"{result['cell']} {related} to {output}"
@@ -73,6 +87,7 @@ def timing_groups(result, function, output, related):
         return []
     edges = {edge: [arc for arc in arcs if arc["edge"] == edge] for edge in ("rise", "fall")}
     sense = function.unateness(related, output)
+    role = timing_type(result, function, related)
     groups = [(None, {edge: entries for edge, entries in edges.items() if entries})]
     if any(len(entries) > 1 for entries in edges.values()):
         sides = {}
@@ -81,18 +96,18 @@ def timing_groups(result, function, output, related):
         groups += sorted(sides.items())
     blocks = []
     for when, chosen in groups:
-        lines = [f'related_pin : "{related}";', f"timing_sense : {sense};", "timing_type : combinational;"]
+        lines = [f'related_pin : "{related}";', f"timing_sense : {sense};", f"timing_type : {role};"]
         if when:
             lines += [f'when : "{when}";', f'sdf_cond : "{when}";']
         for edge, entries in chosen.items():
             for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition")):
                 values = slowest(entries, key, f"{where} {kind}")
-                lines.append(f"{kind} ({TEMPLATE}) {{\n{indent(table(values, result['slews'], result['loads'], f'{where} {kind}'), 1)}\n}}")
+                lines.append(f"{kind} ({template}) {{\n{indent(table(values, result['slews'], result['loads'], f'{where} {kind}'), 1)}\n}}")
         blocks.append("timing () {\n" + indent("\n".join(lines), 1) + "\n}")
     return blocks
 
 
-def power_groups(result, output, related):
+def power_groups(result, output, related, template=POWER_TEMPLATE):
     where = f"{result['cell']} {related} to {output}"
     arcs = [arc for arc in result["arcs"] if (arc["related"], arc["output"]) == (related, output)]
     if not arcs:
@@ -102,14 +117,39 @@ def power_groups(result, output, related):
         entries = [arc for arc in arcs if arc["edge"] == edge]
         if entries:
             values = mean(entries, "energy", f"{where} {edge}_power")
-            lines.append(f"{edge}_power ({POWER_TEMPLATE}) {{\n"
+            lines.append(f"{edge}_power ({template}) {{\n"
                          f"{indent(table(values, result['slews'], result['loads'], f'{where} {edge}_power', positive=False), 1)}\n}}")
     return ["internal_power () {\n" + indent("\n".join(lines), 1) + "\n}"]
 
 
-def cell_text(result, description, area):
-    """The cell group of one characterised cell."""
+def constraint_groups(result, pin, template=CONSTRAINT_TEMPLATE):
+    """Timing groups of the constraints on one input pin: one for each timing type and related pin."""
+    where = f"{result['cell']} {pin}"
+    entries = [entry for entry in result.get("constraints", []) if entry.get("pin") == pin]
+    blocks = []
+    for kind, related in dict.fromkeys((entry.get("type"), entry.get("related")) for entry in entries):
+        if kind not in CONSTRAINT_TYPES or not related:
+            raise UmdrilError(f"{where}: constraint of type {kind!r} against {related!r}")
+        lines = [f'related_pin : "{related}";', f"timing_type : {kind};"]
+        for edge in ("rise", "fall"):
+            chosen = [entry for entry in entries if (entry["type"], entry["related"], entry.get("edge")) == (kind, related, edge)]
+            if len(chosen) > 1:
+                raise UmdrilError(f"{where}: {kind} against {related} has two {edge}_constraint tables")
+            for entry in chosen:
+                if "index" not in entry or "values" not in entry:
+                    raise UmdrilError(f"{where}: {kind} {edge}_constraint has no index or values")
+                values = table(entry["values"], entry["index"], entry["index"], f"{where} {kind} {edge}_constraint", positive=False)
+                lines.append(f"{edge}_constraint ({template}) {{\n{indent(values, 1)}\n}}")
+        if len(lines) == 2:
+            raise UmdrilError(f"{where}: {kind} against {related} has no rise or fall edge")
+        blocks.append("timing () {\n" + indent("\n".join(lines), 1) + "\n}")
+    return blocks
+
+
+def cell_text(result, description, area, templates=None):
+    """The cell group of one characterised cell, its tables on the named templates (delay, power, passive, constraint)."""
     name, function = description.name, description.function
+    templates = templates or {"delay": TEMPLATE, "power": POWER_TEMPLATE, "passive": PASSIVE_TEMPLATE, "constraint": CONSTRAINT_TEMPLATE}
     where = f"{name} at {result.get('corner', '?')}"
     for key in ("slews", "loads", "arcs", "pins", "leakage"):
         if key not in result:
@@ -147,8 +187,9 @@ def cell_text(result, description, area):
                 continue
             if len(values) != len(result["slews"]):
                 raise UmdrilError(f"{where}: {pin} {edge}_power has {len(values)} entries, not {len(result['slews'])}")
-            powers.append(f"{edge}_power ({PASSIVE_TEMPLATE}) {{\n  index_1 (\"{index(result['slews'])}\");\n"
+            powers.append(f"{edge}_power ({templates['passive']}) {{\n  index_1 (\"{index(result['slews'])}\");\n"
                           f"  values (\"{row_text(values, f'{where} {pin} {edge}_power')}\");\n}}")
+        body += constraint_groups(result, pin, templates["constraint"])
         if powers:
             body.append("internal_power () {\n" + indent("\n".join(powers), 1) + "\n}")
         lines.append(f"pin ({pin}) {{\n" + indent("\n".join(body), 1) + "\n}")
@@ -159,9 +200,9 @@ def cell_text(result, description, area):
                 f"max_capacitance : {max(result['loads']):g};", f"min_capacitance : {min(result['loads']):g};"]
         timed = False
         for related in description.inputs:
-            blocks = timing_groups(result, function, output, related)
+            blocks = timing_groups(result, function, output, related, templates["delay"])
             timed |= bool(blocks)
-            body += blocks + power_groups(result, output, related)
+            body += blocks + power_groups(result, output, related, templates["power"])
         if not timed:
             raise UmdrilError(f"{where}: output {output} has no arc")
         lines.append(f"pin ({output}) {{\n" + indent("\n".join(body), 1) + "\n}")
@@ -172,10 +213,53 @@ def library_text(name, corner, results, descriptions, areas, generator):
     """A whole library of one corner."""
     if not results:
         raise UmdrilError(f"{name}: no characterised cell")
-    slews, loads = results[0]["slews"], results[0]["loads"]
+    slews = results[0]["slews"]
     for result in results:
-        if result["slews"] != slews or result["loads"] != loads:
-            raise UmdrilError(f"{result['cell']}: index differs from the library's")
+        if result["slews"] != slews:
+            raise UmdrilError(f"{result['cell']}: transition index differs from the library's")
+
+    # Name one set of templates for each load index by its size
+    indexes, names = {}, {}
+    for result in results:
+        loads = tuple(result["loads"])
+        if loads not in indexes:
+            size = f"{len(slews)}x{len(loads)}"
+            taken = sum(1 for other in indexes if len(other) == len(loads))
+            indexes[loads] = size + (f"_{taken + 1}" if taken else "")
+        names[result["cell"]] = {"delay": f"delay_template_{indexes[loads]}", "power": f"power_template_{indexes[loads]}",
+                                 "passive": PASSIVE_TEMPLATE, "constraint": CONSTRAINT_TEMPLATE}
+    templates = []
+    for loads, size in indexes.items():
+        templates.append(f"""  lu_table_template (delay_template_{size}) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{index(slews)}");
+    index_2 ("{index(loads)}");
+  }}
+  power_lut_template (power_template_{size}) {{
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{index(slews)}");
+    index_2 ("{index(loads)}");
+  }}
+""")
+    templates.append(f"""  power_lut_template ({PASSIVE_TEMPLATE}) {{
+    variable_1 : input_transition_time;
+    index_1 ("{index(slews)}");
+  }}
+""")
+    constrained = [entry for result in results for entry in result.get("constraints", [])]
+    if constrained:
+        first = constrained[0].get("index")
+        if not first or any(entry.get("index") != first for entry in constrained):
+            raise UmdrilError(f"{name}: constraint tables on more than one index")
+        templates.append(f"""  lu_table_template ({CONSTRAINT_TEMPLATE}) {{
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("{index(first)}");
+    index_2 ("{index(first)}");
+  }}
+""")
     header = f"""/* {name}: generated by {generator}; do not edit */
 library ({name}) {{
   comment : "Umdril cells, characterised in ngspice on extracted netlists";
@@ -213,25 +297,9 @@ library ({name}) {{
     voltage : {corner.vdd:g};
   }}
   default_operating_conditions : {corner.name};
-  lu_table_template ({TEMPLATE}) {{
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("{index(slews)}");
-    index_2 ("{index(loads)}");
-  }}
-  power_lut_template ({POWER_TEMPLATE}) {{
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("{index(slews)}");
-    index_2 ("{index(loads)}");
-  }}
-  power_lut_template ({PASSIVE_TEMPLATE}) {{
-    variable_1 : input_transition_time;
-    index_1 ("{index(slews)}");
-  }}
 """
-    cells = [indent(cell_text(result, descriptions[result["cell"]], areas[result["cell"]]), 1) for result in results]
-    return header + "\n".join(cells) + "\n}\n"
+    cells = [indent(cell_text(result, descriptions[result["cell"]], areas[result["cell"]], names[result["cell"]]), 1) for result in results]
+    return header + "".join(templates) + "\n".join(cells) + "\n}\n"
 
 
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M)

@@ -1,7 +1,9 @@
 """Cell functions: Liberty expressions and statetables"""
 
+import itertools
 import re
 from dataclasses import dataclass
+from functools import cached_property
 
 from . import UmdrilError
 
@@ -118,32 +120,67 @@ class Expression:
 
 
 class StateTable:
-    """A Liberty statetable with one internal node: each row is 'inputs : node : next'."""
+    """A Liberty statetable: each row is 'inputs : nodes now : nodes next'."""
 
-    def __init__(self, inputs, node, rows):
+    def __init__(self, inputs, nodes, rows):
         self.inputs = inputs.split()
-        self.node = node
-        if len(node.split()) != 1:
-            raise UmdrilError(f"statetable {node!r}: only one internal node is supported")
+        self.nodes = nodes.split()
+        if not self.nodes or len(set(self.nodes)) != len(self.nodes):
+            raise UmdrilError(f"statetable {nodes!r}: internal nodes must be distinct names")
+        if len(set(self.inputs)) != len(self.inputs) or set(self.inputs) & set(self.nodes):
+            raise UmdrilError(f"statetable ({inputs!r}, {nodes!r}): an input is listed twice or as a node")
+        width = len(self.nodes)
         self.rows = []
         for row in rows:
             parts = [part.split() for part in row.split(":")]
-            if len(parts) != 3 or len(parts[0]) != len(self.inputs) or len(parts[1]) != 1 or len(parts[2]) != 1:
-                raise UmdrilError(f"statetable row {row!r} does not fit inputs {inputs!r} and node {node!r}")
-            if any(value not in "HL-" for value in parts[0] + parts[1]) or parts[2][0] not in ("H", "L", "N"):
-                raise UmdrilError(f"statetable row {row!r}: inputs and node take H L -, the next state H L N")
-            self.rows.append((parts[0], parts[1][0], parts[2][0]))
+            if len(parts) != 3 or len(parts[0]) != len(self.inputs) or len(parts[1]) != width or len(parts[2]) != width:
+                raise UmdrilError(f"statetable row {row!r} does not fit inputs {inputs!r} and nodes {nodes!r}")
+            if any(value not in ("H", "L", "-") for value in parts[0] + parts[1]) or any(value not in ("H", "L", "N") for value in parts[2]):
+                raise UmdrilError(f"statetable row {row!r}: inputs and nodes take H L -, the next states H L N")
+            self.rows.append((tuple(parts[0]), tuple(parts[1]), tuple(parts[2])))
+
+    @property
+    def node(self):
+        return " ".join(self.nodes)
+
+    @classmethod
+    def merged(cls, tables, order):
+        """One statetable for several, each with its own nodes: a row for every set of their rows that agree on the
+        inputs they share. Inputs follow order."""
+        if len(tables) == 1:
+            return tables[0]
+        nodes = [node for table in tables for node in table.nodes]
+        if len(set(nodes)) != len(nodes):
+            raise UmdrilError(f"statetables share an internal node ({' '.join(nodes)})")
+        inputs = [pin for pin in order if any(pin in table.inputs for table in tables)]
+        rows = [((), (), ())]
+        for table in tables:
+            joined = []
+            for levels, now, following in rows:
+                known = dict(zip(inputs, levels)) if levels else {}
+                for row_levels, row_now, row_following in table.rows:
+                    combined = dict(known)
+                    for pin, value in zip(table.inputs, row_levels):
+                        old = combined.get(pin, "-")
+                        if "-" not in (old, value) and old != value:
+                            break
+                        combined[pin] = value if old == "-" else old
+                    else:
+                        joined.append((tuple(combined.get(pin, "-") for pin in inputs), now + row_now, following + row_following))
+            rows = joined
+        text = [f"{' '.join(levels)} : {' '.join(now)} : {' '.join(following)}" for levels, now, following in rows]
+        return cls(" ".join(inputs), " ".join(nodes), text)
 
     def next(self, levels, state):
-        """The next value of the node, or None where no row matches."""
+        """The next values of the nodes, or None where no row matches."""
         for inputs, now, following in self.rows:
             if all(value == "-" or (value == "H") == bool(levels[name]) for name, value in zip(self.inputs, inputs)):
-                if now == "-" or (now == "H") == bool(state):
-                    return state if following == "N" else int(following == "H")
+                if all(value == "-" or (value == "H") == bool(level) for value, level in zip(now, state)):
+                    return tuple(level if value == "N" else int(value == "H") for value, level in zip(following, state))
         return None
 
     def liberty(self):
-        table = ", ".join(f"{' '.join(inputs)} : {now} : {following}" for inputs, now, following in self.rows)
+        table = ", ".join(f"{' '.join(inputs)} : {' '.join(now)} : {' '.join(following)}" for inputs, now, following in self.rows)
         return f'statetable ("{" ".join(self.inputs)}", "{self.node}") {{\n  table : "{table}";\n}}'
 
 
@@ -156,19 +193,32 @@ class Arc:
     before: tuple
     after: tuple
 
-    def side(self, inputs):
-        """Levels of the other inputs."""
-        return {pin: level for pin, level in zip(inputs, self.before[:len(inputs)]) if pin != self.related}
+    def side(self, inputs, complements=()):
+        """Levels of the other inputs, leaving out complements, which follow their own pins."""
+        return {pin: level for pin, level in zip(inputs, self.before[:len(inputs)]) if pin != self.related and pin not in complements}
 
 
 class Function:
-    """The logic of a cell: outputs as expressions of inputs and, for a stateful cell, one internal node."""
+    """The logic of a cell: outputs as expressions of inputs and, for a stateful cell, internal nodes.
 
-    def __init__(self, inputs, outputs, statetable=None):
+    complements maps an input to the input whose complement it always holds. The two switch in one event, so a
+    complement is never flipped alone and no vector that breaks the pair is ever visited. A statetable is given as
+    (inputs, nodes, rows), or as a list of them with nodes of their own, which are merged into one.
+    """
+
+    def __init__(self, inputs, outputs, statetable=None, complements=None):
         self.inputs = list(inputs)
+        self.complements = dict(complements or {})
+        for pin, follows in self.complements.items():
+            if pin not in self.inputs or follows not in self.inputs or pin == follows:
+                raise UmdrilError(f"complement {pin} of {follows}: both must be distinct inputs")
+            if follows in self.complements:
+                raise UmdrilError(f"complement {pin} follows {follows}, which is itself a complement")
         self.outputs = {pin: Expression(text) for pin, text in outputs.items()}
-        self.table = StateTable(*statetable) if statetable else None
-        known = set(self.inputs) | ({self.table.node} if self.table else set())
+        tables = [] if not statetable else [statetable] if isinstance(statetable, tuple) else list(statetable)
+        self.table = StateTable.merged([StateTable(*table) for table in tables], self.inputs) if tables else None
+        nodes = self.table.nodes if self.table else []
+        known = set(self.inputs) | set(nodes)
         for pin, expression in self.outputs.items():
             unknown = set(expression.names) - known
             if unknown:
@@ -180,30 +230,64 @@ class Function:
     def stateful(self):
         return self.table is not None
 
-    def settle(self, vector, state=0):
-        """(next state, output levels) for input levels vector (a tuple in input order)."""
+    @property
+    def nodes(self):
+        return list(self.table.nodes) if self.table else []
+
+    @property
+    def driven(self):
+        """The inputs that switch on their own: every input but the complements."""
+        return [pin for pin in self.inputs if pin not in self.complements]
+
+    def follows(self, pin):
+        """The complements that switch with pin."""
+        return [other for other, master in self.complements.items() if master == pin]
+
+    def flip(self, vector, pin):
+        """vector with pin and its complements switched."""
+        moved = {pin, *self.follows(pin)}
+        return tuple(level ^ (name in moved) for name, level in zip(self.inputs, vector))
+
+    def legal(self, vector):
+        """Whether every complement holds the complement of its pin."""
         levels = dict(zip(self.inputs, vector))
+        return all(levels[pin] != levels[follows] for pin, follows in self.complements.items())
+
+    def low(self):
+        """The start vector: every driven input low, each complement high."""
+        return tuple(int(pin in self.complements) for pin in self.inputs)
+
+    def settle(self, vector, state=None):
+        """(next state, output levels) for input levels vector (a tuple in input order) from state (a tuple of node
+        levels, all low by default), or (None, None) where the inputs are not legal."""
+        if not self.legal(vector):
+            return None, None
+        levels = dict(zip(self.inputs, vector))
+        state = tuple(state) if state is not None else (0,) * len(self.nodes)
         if self.table:
             state = self.table.next(levels, state)
             if state is None:
                 return None, None
-            levels[self.table.node] = state
+            levels |= dict(zip(self.table.nodes, state))
         return state, tuple(expression(levels) for expression in self.outputs.values())
+
+    def start(self):
+        """The settled (inputs, state) that every walk begins from."""
+        low = self.low()
+        state, _ = self.settle(low)
+        if state is None:
+            raise UmdrilError("the function has no state with every driven input low")
+        return low, state
 
     def _routes(self, start=None):
         """{settled (inputs, state): shortest list of input vectors to it} over every state reachable from start
-        (default: all inputs low)."""
-        if start is None:
-            low = (0,) * len(self.inputs)
-            state, _ = self.settle(low, 0)
-            if state is None:
-                raise UmdrilError("the function has no state with every input low")
-            start = (low, state)
+        (default: the start state)."""
+        start = start or self.start()
         routes, queue = {start: [start[0]]}, [start]
         while queue:
             vector, state = queue.pop(0)
-            for index in range(len(self.inputs)):
-                moved = tuple(level ^ (at == index) for at, level in enumerate(vector))
+            for pin in self.driven:
+                moved = self.flip(vector, pin)
                 following, _ = self.settle(moved, state)
                 if following is not None and (moved, following) not in routes:
                     routes[moved, following] = routes[vector, state] + [moved]
@@ -211,41 +295,102 @@ class Function:
         return routes
 
     def states(self):
-        """Every settled (inputs, state) that can be reached from all inputs low."""
+        """Every settled (inputs, state) that can be reached from the start state."""
         return sorted(self._routes())
 
     def path(self, goal, start=None):
-        """The shortest list of input vectors from start (default: all inputs low) to the settled (inputs, state) goal."""
+        """The shortest list of input vectors from start (default: the start state) to the settled (inputs, state) goal."""
         routes = self._routes(start)
         if goal not in routes:
-            raise UmdrilError(f"state {goal} can't be reached from {start or 'all inputs low'}")
+            raise UmdrilError(f"state {goal} can't be reached from {start or 'the start state'}")
         return routes[goal]
 
     def edges(self, pin):
-        """Every edge of one input from each reachable settled state: (inputs, state, edge, whether an output moves)."""
+        """Every edge of one input from each reachable settled state: (inputs, state, edge, whether an output moves).
+        A complement has none of its own."""
+        if pin in self.complements:
+            return []
         index = self.inputs.index(pin)
         found = []
         for vector, state in self.states():
             _, shown = self.settle(vector, state)
-            moved = tuple(level ^ (at == index) for at, level in enumerate(vector))
+            moved = self.flip(vector, pin)
             following, now = self.settle(moved, state)
             if following is not None:
                 found.append((vector, state, moved[index], now != shown))
         return found
+
+    @cached_property
+    def reads(self):
+        """{node: the inputs and nodes whose level can change its next value}, over every legal vector and state."""
+        found = {node: set() for node in self.nodes}
+        if not self.table:
+            return found
+        for levels in itertools.product((0, 1), repeat=len(self.driven)):
+            vector = self.low()
+            for pin, level in zip(self.driven, levels):
+                if level:
+                    vector = self.flip(vector, pin)
+            for state in itertools.product((0, 1), repeat=len(self.nodes)):
+                following, _ = self.settle(vector, state)
+                if following is None:
+                    continue
+                changes = [(pin, self.settle(self.flip(vector, pin), state)[0]) for pin in self.driven]
+                changes += [(node, self.settle(vector, tuple(level ^ (at == index) for at, level in enumerate(state)))[0])
+                            for index, node in enumerate(self.nodes)]
+                for name, other in changes:
+                    if other is None:
+                        continue
+                    for node, old, new in zip(self.nodes, following, other):
+                        if old != new:
+                            found[node] |= {name, *self.follows(name)}
+        return found
+
+    def support(self, output):
+        """The inputs and nodes that can move output, directly or through the nodes."""
+        names = set(self.outputs[output].names)
+        while True:
+            more = names | {name for node in names & set(self.nodes) for name in self.reads[node]}
+            if more == names:
+                return names
+            names = more
+
+    def needed_edges(self, pin, moves=None):
+        """The edges of pin (as edges() gives them) that a characterisation walks: those that move an output (moves True),
+        those that don't (False), or both (None). States that differ only in inputs and nodes that can't move any output
+        that pin reaches need only one of their edges."""
+        edges = [edge for edge in self.edges(pin) if moves is None or edge[3] == moves]
+        reached = [output for output in self.outputs if pin in self.support(output)]
+
+        def views(edge):
+            vector, state, level, _ = edge
+            levels = dict(zip(self.inputs, vector)) | dict(zip(self.nodes, state))
+            _, shown = self.settle(vector, state)
+            _, now = self.settle(self.flip(vector, pin), state)
+            return {(output, level, shown[at] != now[at], tuple(sorted((name, levels[name]) for name in self.support(output))))
+                    for at, output in enumerate(self.outputs) if output in reached and (shown[at] != now[at] or not moves)}
+
+        wanted = {edge: views(edge) for edge in edges}
+        uncovered, chosen = set().union(*wanted.values()), []
+        while uncovered:
+            best = max(wanted, key=lambda edge: len(wanted[edge] & uncovered))
+            chosen.append(best)
+            uncovered -= wanted[best]
+        return sorted(chosen)
 
     def arcs(self):
         """Every single-input edge that moves an output, from each reachable state."""
         found = []
         for vector, state in self.states():
             _, shown = self.settle(vector, state)
-            for index, pin in enumerate(self.inputs):
-                moved = tuple(level ^ (at == index) for at, level in enumerate(vector))
+            for pin in self.driven:
+                moved = self.flip(vector, pin)
                 following, now = self.settle(moved, state)
                 if following is None:
                     continue
                 for output, old, new in zip(self.outputs, shown, now):
                     if old != new:
-                        found.append(Arc(pin, output, new, vector + (state,), moved + (following,)))
+                        found.append(Arc(pin, output, new, vector + state, moved + following))
         return found
 
     def rows(self):
@@ -264,4 +409,3 @@ class Function:
         if edges == {False}:
             return "negative_unate"
         return "non_unate"
-

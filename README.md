@@ -16,11 +16,24 @@ Each cell sits in the kit's 3.78 um row, abuts the kit's own cells and has the s
 | th12s_x1 | TH12 (A + B) with sleep to 0 | A B S | Y | not built yet |
 | th23s_x1 | TH23 (AB + AC + BC) with sleep to 0 | A B C S | Y | not built yet |
 | th33s_x1 | TH33 (ABC) with sleep to 0 | A B C S | Y | not built yet |
-| mtdreg_x1 | sleepable register rail with ko gating | D KO NKO S0 NSL | Q | not built yet |
-| mtdreg2_x1 | dual-rail register bit made of two mirrored rails | D0 D1 KO NKO S0 NSL | Q0 Q1 | not built yet |
+| mtdreg_x1 | sleepable register rail with ko gating | D KO NKO S0 NSL | Q | drawn and characterised at both corners, in the routed block. Its cycle bench rows are open (signoff/pending) |
+| mtdreg2_x1 | dual-rail register bit made of two mirrored rails | D0 D1 KO NKO S0 NSL | Q0 Q1 | not drawn yet: its transistor list, function and Liberty writer are tested, its layout is open (signoff/pending) |
 | spgen_x1 | spacer generator that remembers the previous spacer | KO RST | S0 NS0 S1 NSL KOR NKOR | not built yet |
 
 th22_x1 is 11 sites wide (5.28 um by 3.78 um, 19.96 um2, as `signoff run` reports it), against 9.07 um2 for the kit's sg13g2_and2_1. Its set and reset stacks are twice the kit's x1 widths and take two fingers each, with the inputs in opposite order in the two fingers, so that A and B each sit once next to the output node. Its keeper is split into one series branch per input. The cell holds 18 drawn transistors for its 14 devices. It is wired in poly and Metal1 only, as the kit's cells are, and doc/cell_template.md describes the template and its wiring rule.
+
+mtdreg_x1 is one rail of a dual-rail register. While KO is 1 it passes D to an inner node, and Q shows the spacer that S0 (all-zero) or NSL = 0 (all-one) forces, or D when neither sleep is asserted. When the sleep is released Q shows the captured value, and when KO falls (NKO rises) the rail holds it, whatever D does. KO = 0 with one sleep asserted is legal: Q shows that spacer and the stored value is lost. S0 = 1 with NSL = 0 is illegal, and NKO must be the complement of KO. You use two rails for one dual-rail bit, driven by the same S0, NSL, KO and NKO.
+
+| S0 | NSL | KO | NKO | Q |
+|---|---|---|---|---|
+| 1 | 1 | 1 | 0 | 0, and the rail takes D |
+| 0 | 0 | 1 | 0 | 1, and the rail takes D |
+| 0 | 1 | 1 | 0 | D |
+| 0 | 1 | 0 | 1 | the value D had when KO fell |
+| 1 | 1 | 0 | 1 | 0, and the stored value is lost |
+| 0 | 0 | 0 | 1 | 1, and the stored value is lost |
+
+The release is timed in Liberty: S0 must fall (or NSL rise) at least the stated time before KO falls (or NKO rises), as a non-sequential setup on S0 against KO and on NSL against NKO, characterised with max_capacitance (30 fF) on Q. tests/test_release_sta.py shows OpenSTA passing the order in which KO follows the sleep through a delay gate, and failing the reverse. The 12 devices of the rail live once in cells/parts/rail.py, and both register cells take them from there. mtdreg_x1 is 17 sites wide (8.16 um, 30.85 um2), as wide as the kit's latch sg13g2_dlhq_1 (30.84 um2).
 
 While S is 1, the output of a gate with the s suffix is 0. These gates have no hysteresis, because the sleep resets them.
 
@@ -74,22 +87,36 @@ You can also run the steps one at a time.
 
 ## Characterisation
 
-`make liberty` characterises each cell from build/extracted/CELL.spice, the netlist that `signoff extract` writes and that signoff simulates again. Each cell and corner is one ngspice process with one thread, and as many run at once as `nproc` allows. Within a process, one transient runs for each input transition of the index. It holds a copy of the cell for every related pin and every load, each on its own supply. The arcs, the states that lead to them and the side states all come from the cell's function in cells/CELL.py, so no cell needs code of its own.
+`make liberty` characterises each cell from build/extracted/CELL.spice, the netlist that `signoff extract` writes and that signoff simulates again. The tables of each cell and corner come from one ngspice process with one thread, and each search of a cell's constraints is a job of its own. As many jobs run at once as `nproc` allows, the tables first. The arcs, the states that lead to them and the side states all come from the cell's function in cells/CELL.py, so no cell needs code of its own.
+
+A cell's TEMPLATE names how it is characterised. A gate (the default, th22_x1) runs one transient for each input transition of the index, with a copy of the cell for every related pin and every load, each on its own supply. A register (mtdreg_x1 and mtdreg2_x1) has many more states, so it runs lean. For each related pin and transition, one transient walks the edges that move an output, with a copy at every load, and another walks the edges that move none, at the lightest load only. States that differ only in inputs and nodes that cannot reach any output of the related pin share one edge, so D0 of mtdreg2_x1 is walked from the states of its own rail. th22_x1 keeps the gate template, so its tables stay as they were first characterised.
 
 | item | method |
 |---|---|
 | input transition index | the kit's, 0.0186 to 2.5074 ns |
-| load index | the kit's, 0.001 to 0.3 pF, with the 10 fF reference load added. max_capacitance is 0.3 pF |
-| input edge | a straight ramp, whose 20% to 80% time is the index value |
+| load index | gates: the kit's, 0.001 to 0.3 pF, with the 10 fF reference load added. Registers: 0.001, 0.002, 0.01 and 0.03 pF, so Q's max_capacitance is the 0.03 pF register load |
+| input edge | a straight ramp, whose 20% to 80% time is the index value. An input named in COMPLEMENTS (NKO) switches with its own pin (KO) in every event, in the opposite direction, and is never flipped alone |
 | delay and slew | 50% of the input to 50% of the output, and 20% to 80% of the output |
-| side states | every reachable state in which the edge moves the output. Where an edge has more than one, each gets a table under `when`, and the table with no condition holds the slowest |
+| side states | every reachable state in which the edge moves the output, over the inputs that can reach that output. Where an edge has more than one, each gets a table under `when`, and the table with no condition holds the slowest |
+| timing type | `rising_edge` (or `falling_edge`) for a pin that other pins are set up and held against and whose one edge alone moves the output, as KO to Q, like the kit's latch GATE to Q. Every other arc is `combinational` |
 | state | a `statetable` group, read by OpenSTA, Yosys and signoff |
 | output internal power | energy from the cell's supply over the event, less the standing leakage. A rising output's table is also less the load's C V², so rise plus fall is the energy beyond C V² |
 | input internal power | the mean supply energy of the input's edges that move no output |
 | pin capacitance | charge from the input's source over the swing, at 96.6 ps and the lightest load |
 | leakage | the supply's power at the operating point of every reachable state, and their mean as cell_leakage_power |
 
-Before a value is taken, every output is checked to have settled within 5% of the rail that the function gives, at the end of every event. An output that has not settled, an ngspice error, or a measure that does not trigger stops the step, and no Liberty file is written. The Verilog views take their path delays from the typical Liberty at 96.6 ps and 10 fF.
+A register's CONSTRAINTS list its constraint tables. Each is found by bisection on the kit's 4 by 4 constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns of constrained and related transition, as the kit's sg13g2_dlhq_1 has it). The gap runs from 50% of one edge to 50% of the other. One run at the top of each bracket comes first and must work, then 12 bisection steps follow, each one ngspice process that runs every grid point of the search. The state that each search starts from is the reachable state in which the order of the two edges decides the most outputs. The two rails of mtdreg2_x1 share one copy of the cell in a setup or hold search, since each decides only its own output.
+
+| constraint | Liberty | load | the stated value is the least gap at which |
+|---|---|---|---|
+| setup of D | `setup_falling` on KO, rise and fall constraint | lightest | Q takes the new value no more than 10% later than when KO falls far behind |
+| hold of D | `hold_falling` on KO, rise and fall constraint | lightest | Q keeps its value and moves by no more than 10% of the swing |
+| release of S0 | `non_seq_setup_falling` on KO, fall constraint | max_capacitance | a 1 captured during an all-zero sleep reaches Q, divided by √0.7 |
+| release of NSL | `non_seq_setup_rising` on NKO, rise constraint | max_capacitance | a 0 captured during an all-one sleep reaches Q, divided by √0.7 |
+
+Setup and hold follow the way that signoff's arcs check judges them: the cell must work at the stated value and be disturbed 30% short of it, at the lightest load of the delay tables. The releases are not simulated by signoff, and the tables bench checks them instead: the captured value must reach Q at the stated lead and be lost at 70% of it. Dividing the least lead that stores by √0.7 (about 1.2) puts it midway, in ratio, between the two. A negative lead, where a slow KO lets S0 or NSL move after KO's 50% point, is divided by √1.3, so that 30% past it loses the value. Each value must lie between the two ends of its bracket, or the step stops.
+
+Before a value is taken, every output is checked to have settled within 5% of the rail that the function gives, at the end of every event. An output that has not settled, an ngspice error, or a measure that does not trigger stops the step, and no Liberty file is written. The Verilog views take their path delays from the typical Liberty at 96.6 ps and 10 fF, and a register's `$setuphold` of D against the falling KO from its setup and hold tables at 96.6 ps on both pins.
 
 In the CI run of commit 6b865a9 on 8 cores, characterisation of th22_x1 took 51 s for both corners together, one process for each. In that run signoff's arcs check passed all 34 items it simulated, and the largest delay or slew error was 0.4% (typical corner) and 0.3% (slow corner), against the 5% or 2 ps allowed.
 
@@ -123,7 +150,7 @@ At the slow corner (1.08 V, 125 C) the same run gives 208.5 ps, 25.34 fJ, a gap 
 
 ## Routed block
 
-The routed block shows that the library's row cells abut the kit's cells, that the router reaches their pins, and that the result passes DRC and LVS. block/umdril_block.v is a 16-input completion tree of 15 th22_x1. Each input port drives its leaf through an sg13g2_buf_1, and the root reaches the output port `done` through another. Every row cell of the library belongs in the block, so each new row cell is added to the netlist with the cell itself.
+The routed block shows that the library's row cells abut the kit's cells, that the router reaches their pins, and that the result passes DRC and LVS. block/umdril_block.v is a 16-input completion tree of 15 th22_x1 with one dual-rail register bit. Each input port drives its leaf through an sg13g2_buf_1. The two halves of the tree feed the D of two mtdreg_x1 rails, whose S0, NSL, KO and NKO come from input ports through sg13g2_buf_1, and the two Q join at the root th22_x1, which reaches the output port `done` through another sg13g2_buf_1. Every row cell of the library belongs in the block, so each new row cell is added to the netlist with the cell itself.
 
 `make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform with the LEF, typical Liberty and GDS that build/ holds at the time, so a redrawn cell is routed as soon as `make layouts` and `make liberty` have run. The netlist is placed as written. Synthesis is skipped, the steps that buffer ports, remove buffers, repair timing and insert antenna diodes are switched off, and every net is marked dont_touch. After the run, block/figures.py checks that the final database holds exactly the netlist's instances plus fill cells, and writes the cell count, areas, utilisation and wire length per layer to build/block/figures.txt. The flow starts in an empty build/block/ and logs to build/block/flow.log. Its results are renamed to build/block/6_final.odb and 6_final.gds only after that check passes.
 
@@ -146,7 +173,7 @@ signoff's routed check reads the two results through `[routed]` in signoff/umdri
 |---|---|
 | `signoff` | the machine's sign-off command, which judges the drawn cells and runs extraction and the benches |
 | ngspice | characterisation and the benches, with the kit's compiled device models |
-| OpenSTA and Yosys | reading the Liberty files in signoff's liberty check |
+| OpenSTA and Yosys | reading the Liberty files in signoff's liberty check and in tests/test_liberty.py |
 | Magic | parasitic extraction through `signoff extract` |
 | OpenROAD-flow-scripts | placing and routing the block, with OpenROAD and KLayout. Set `FLOW_HOME` to its flow folder |
 | netgen | netlist comparison during sign-off |

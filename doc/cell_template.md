@@ -41,7 +41,7 @@ Because pSD stops 0.07 um past the cell edge, PMOS diffusion starts at least 0.1
 
 A device's width sets only the height of its diffusion, measured from the gap between the rows, so every sizing uses the same columns and wires. A device wider than its row is drawn as fingers, and each finger of a series stack has its own inner node in the CDL. Where diffusion heights differ, the step keeps Gat.d from the narrower gate, and a contact below the narrower gate's diffusion keeps Cnt.c inside the step.
 
-A series stack drawn as fingers takes its gates in reverse order in every second finger, so that each input sits once next to the output node and once next to the supply. Without this, the input next to the output charges that finger's inner node on every cycle in which it arrives last, and the two DATA values of a dual-rail cycle draw different energy (9.3% at the typical corner on th22_x1 before the rule, in the cycle bench of the CI run at commit 97a4ade).
+A series stack drawn as fingers takes its gates in reverse order in every second finger, so that each input sits once next to the output node and once next to the supply. Without this, the input next to the output charges that finger's inner node on every cycle in which it arrives last, and the two DATA values of a dual-rail cycle draw different energy (9.3% at the typical corner on th22_x1 before the rule, in the cycle bench of the CI run at commit 97a4ade). A stack with one data input, such as each write path of the register rail, keeps one order in every finger (KEEP_ORDER in the cell description), and its fingers may share their inner node.
 
 ## Tracks
 
@@ -61,7 +61,7 @@ G1 and G2 lie on the router's Metal1 tracks (a multiple of 0.48 um), so a pin wi
 
 ## Wiring and pins
 
-Cells are wired in poly and Metal1, as the kit's are. A cell's description names its wires as paths through points such as `r3.T2` (region 3, track T2) or `c4>.G2` (column 4's gate contact on G2, with its pad on the column's right). Each step of a path keeps either its item or its track. A region gets a contact wherever its own net's metal crosses a track that its diffusion can hold. Neighbouring gates of one net can be joined by a poly bar across the gap at a gate track's height, under any Metal1. Supply wires run straight into the rails.
+Cells are wired in poly and Metal1, as the kit's are. A cell's description names its wires as paths through points such as `r3.T2` (region 3, track T2) or `c4>.G2` (column 4's gate contact on G2, with its pad on the column's right). Each step of a path keeps either its item or its track. A region gets a contact wherever its own net's metal crosses a track that its diffusion can hold. Neighbouring gates of one net can be joined by a poly bar across the gap at a gate track's height, under any Metal1. A column may hold an NMOS and a PMOS on two nets: its poly is then cut between the gate tracks, the NMOS gate takes its contact on G1 and the PMOS gate on G2. Supply wires run straight into the rails.
 
 Metal2 is used only where a cell can't be wired otherwise. It runs vertically, centred on the kit's 0.48 um Metal2 tracks, and keeps M2.b plus half of M2.a from every pin's access column (an x of the router's 0.42 um Metal2 tracks that crosses the pin), so that a router wire fits on that column. A Via1's Metal1 pad (0.29 by 0.21 um) is taller than a track wire, so it fits only where the neighbouring tracks are free at that place, and the generator's spacing check refuses it elsewhere. Every Via1 and Metal2 shape is an obstruction in the LEF. The reason is the router: it places its own Via1 on a pin and can't see a cut that the LEF leaves out, and a horizontal Metal2 strap blocks every vertical Metal2 track that it crosses, so a cell wired in horizontal Metal2 pushes its neighbours' wiring up to Metal4.
 
@@ -75,12 +75,18 @@ The generator refuses a description that breaks these rules, with a message that
 | Metal2 off its 0.48 um track | in the drawn shapes |
 | Metal2 within the clearance of a pin's access column | in the drawn shapes |
 | a Via1 or Metal2 shape that is no LEF obstruction, or a pin on another layer than Metal1 | in the LEF text |
-| two nets on one track at one place, a step that leaves both its item and its track, a net in two pieces, a region that needs a contact and has none | in the description |
+| two nets on one track at one place, a step that leaves both its item and its track, a net in two pieces (metal that reaches none of its net's gates and regions among them), a region that needs a contact and has none, a bar between two nets | in the description |
 | a pin with fewer than two router crossings, two nets closer than M1.b or Gat.b | in the drawn shapes |
 
 ## Density
 
 th22_x1 at its start sizing, with eight fingers and a split keeper in each row, takes 11 sites (5.28 um), against the kit's 11 and 12 sites for sg13g2_mux2_2 and sg13g2_nor4_2 with as many fingers.
+
+## Registers
+
+mtdreg_x1 draws the rail's 12 devices as 22 transistors in 11 gate columns: the output stage (S0, S0, NSL, X, X, NSL), the write paths' data gates (D, D), the keeper (Q) and the write paths' clock gates, whose NMOS takes KO and whose PMOS takes NKO. Those two columns are split: the poly of each is cut between the gate tracks, the NMOS half takes its contact on G1 and the PMOS half on G2, and a poly bar on each track joins the two fingers. The two fingers of each stack share their inner node, so LVS merges them and counts the 12 devices of the CDL. The cell is 17 sites wide (8.16 um), as wide as sg13g2_dlhq_1.
+
+mtdreg2_x1 is not drawn yet. Its two rails share S0, NSL, KO and NKO, so in a cell made of two mirrored rails those four nets must cross the centre line, and on the way each must pass the Metal1 that joins Q and X of its rail between the NMOS and PMOS rows. The seven tracks can't hold that: a short poly strap under a Metal1 run (as the kit's latches use) is needed, and the generator does not draw one yet. signoff/pending lists the cell.
 
 ## Checks
 
