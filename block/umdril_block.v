@@ -28,7 +28,7 @@ module umdril_block (
     wire buffered8, buffered9, buffered10, buffered11, buffered12, buffered13, buffered14, buffered15;
     wire node0, node1, node2, node3, node4, node5, node6, node7;
     wire node8, node9, node10, node11, node12, node13, node14;
-    wire ko_buffered, nko_buffered, s0_buffered, nsl_buffered, q0, q1;
+    wire ko_buffered, nko_buffered, s0_buffered, nsl_buffered, bit0, bit1, q0, q1;
 
     // Buffer the inputs
     sg13g2_buf_1 input_buffer0 (.A(in0), .X(buffered0));
@@ -72,9 +72,11 @@ module umdril_block (
     sg13g2_buf_1 s0_buffer (.A(s0), .X(s0_buffered));
     sg13g2_buf_1 nsl_buffer (.A(nsl), .X(nsl_buffered));
 
-    // Register the two halves of the tree as one dual-rail bit, one rail each
-    mtdreg_x1 rail0 (.D(node12), .KO(ko_buffered), .NKO(nko_buffered), .S0(s0_buffered), .NSL(nsl_buffered), .Q(q0));
-    mtdreg_x1 rail1 (.D(node13), .KO(ko_buffered), .NKO(nko_buffered), .S0(s0_buffered), .NSL(nsl_buffered), .Q(q1));
+    // Register the two halves of the tree as one dual-rail bit, then again with one rail cell each
+    mtdreg2_x1 bit (.D0(node12), .D1(node13), .KO(ko_buffered), .NKO(nko_buffered), .S0(s0_buffered), .NSL(nsl_buffered),
+                    .Q0(bit0), .Q1(bit1));
+    mtdreg_x1 rail0 (.D(bit0), .KO(ko_buffered), .NKO(nko_buffered), .S0(s0_buffered), .NSL(nsl_buffered), .Q(q0));
+    mtdreg_x1 rail1 (.D(bit1), .KO(ko_buffered), .NKO(nko_buffered), .S0(s0_buffered), .NSL(nsl_buffered), .Q(q1));
 
     // Join the bit's rails at the root
     th22_x1 join14 (.A(q0), .B(q1), .Y(node14));

@@ -32,7 +32,7 @@ loads. Extracted wiring can only make the delays longer.
      - Both write paths are gated by KO and NKO, which change only after the
        release. NKO comes from the new spgen_x1 output NKOR, and the rail
        keeps 12 devices.
-     - mtdreg_x1 gates both write paths by KO and NKO.
+     - mtdreg_x1 and mtdreg2_x1 gate both write paths by KO and NKO.
        ``tests/test_rail_rows.py`` stores a 0 during an all-one sleep and a
        1 during an all-zero sleep on the extracted start sizing, with 30 fF
        on Q, at both corners. The spec row ``release``
@@ -209,7 +209,8 @@ Section 1.2.
        characterises the release at that load (a test in
        ``tests/test_liberty.py`` reads it back).
        ``tests/test_rail_rows.py`` runs every row of the rail's table on
-       the extracted start sizing with 30 fF on Q at both corners. The
+       the extracted start sizing of both register cells with 30 fF on
+       each Q at both corners. The
        ``spgen_x1_delay``, ``register_load``, ``release`` and ``kor_lag``
        rows come with the tables bench.
    * - S4
@@ -218,12 +219,12 @@ Section 1.2.
      - KO = 0 with one sleep asserted is legal. Q shows that sleep's spacer
        and the stored value is lost. The Verilog model, the Liberty, the
        legal inputs and the sleep-delay bench all state it.
-     - signoff's logic check of mtdreg_x1 at both corners, with
-       ``legal = "(KO ^ NKO) & !(S0 & !NSL)"`` in signoff/umdril.toml,
-       agrees with the extracted netlist in every state, the KO = 0 sleeps
-       among them. The sleep arcs in that state are in the Liberty, and
-       ``tests/test_rail_rows.py`` runs them. mtdreg2_x1 is not drawn
-       yet, and the register cycle benches come next.
+     - signoff's logic check of mtdreg_x1 and mtdreg2_x1 at both corners,
+       with ``legal = "(KO ^ NKO) & !(S0 & !NSL)"`` in
+       signoff/umdril.toml, agrees with the extracted netlists in every
+       state, the KO = 0 sleeps among them. The sleep arcs in that state
+       are in the Liberty, and ``tests/test_rail_rows.py`` runs them on
+       both cells. The register cycle benches come next.
    * - S5
      - The outputs of spgen_x1 are unbalanced. With 10 fF on each output, a
        cycle that ends in an all-zero spacer charges NSL, NKOR, S0 and KOR

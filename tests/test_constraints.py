@@ -4,7 +4,6 @@ from pathlib import Path
 
 import pytest
 
-from conftest import load_case
 from umdril import UmdrilError, cell, constraints, spice
 from umdril.constraints import Constraint, Lane
 
@@ -20,7 +19,7 @@ def rail():
 
 @pytest.fixture(scope="module")
 def bit():
-    return load_case("mtdreg2_x1")
+    return cell.load("mtdreg2_x1", ROOT / "cells")
 
 
 def levels(function, start):

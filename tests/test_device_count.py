@@ -64,12 +64,13 @@ def test_report_without_the_cell_fails(tmp_path):
         lvs_devices(path, "mtdreg_x1")
 
 
-# mtdreg2_x1 is not drawn yet, so signoff has no LVS item for it: a listed miss in signoff/pending
-NOT_DRAWN = pytest.mark.xfail(strict=True, reason="mtdreg2_x1 is not drawn (test:device_count_mtdreg2_x1 in signoff/pending)")
+# The stack fingers of mtdreg2_x1 have their own inner nodes, so LVS matches 40 devices, not 24:
+# a listed miss in signoff/pending
+SPLIT_FINGERS = pytest.mark.xfail(strict=True, reason="mtdreg2_x1's fingers don't merge (test:device_count_mtdreg2_x1 in signoff/pending)")
 
 
 @pytest.mark.after_signoff
-@pytest.mark.parametrize("name", ["mtdreg_x1", pytest.param("mtdreg2_x1", marks=NOT_DRAWN)])
+@pytest.mark.parametrize("name", ["mtdreg_x1", pytest.param("mtdreg2_x1", marks=SPLIT_FINGERS)])
 def test_register_device_count(name):
     print(f"comparing the LVS device count of {name} with its CDL and with {REGISTERS[name]}")
     devices, _ = lvs_devices(REPORT, name)

@@ -17,11 +17,15 @@ def table():
     return rules.load(ROOT / "rules/sg13g2.toml")
 
 
+def start_of(name, table):
+    """A cell's description and the drawn transistors of its start sizing."""
+    description = cell.load(name, ROOT / "cells")
+    return description, cell.expand(description, cell.read_sizing(description, None), table)
+
+
 @pytest.fixture(scope="module")
 def th22(table):
-    description = cell.load("th22_x1", ROOT / "cells")
-    fingers = cell.expand(description, cell.read_sizing(description, None), table)
-    return description, fingers
+    return start_of("th22_x1", table)
 
 
 def test_width_must_be_whole_sites():
@@ -162,9 +166,7 @@ def test_metal2_edge_margin():
 
 @pytest.fixture(scope="module")
 def rail(table):
-    description = cell.load("mtdreg_x1", ROOT / "cells")
-    fingers = cell.expand(description, cell.read_sizing(description, None), table)
-    return description, fingers
+    return start_of("mtdreg_x1", table)
 
 
 def test_parallel_fingers_are_one_device(rail, th22):
@@ -215,3 +217,47 @@ def test_row_chains_either_way(rail):
     assert layout.region_nets(description, row[::-1]) == ["Q", "VDD", "po", "VDD"]
     with pytest.raises(UmdrilError, match="don't chain"):
         layout.region_nets(description, [by_name["MP_S0.0"], by_name["MN_KO.0"]])
+
+
+@pytest.fixture(scope="module")
+def pair(table):
+    return start_of("mtdreg2_x1", table)
+
+
+def test_pair_is_drawn_as_mirror_images(pair, table):
+    print("mirroring mtdreg2_x1 about its centre and comparing it with itself, rail 0 for rail 1")
+    description, fingers = pair
+    drawn = layout.draw(description, fingers, table)
+    renames = dict(description.mirror[1])
+    renames |= {new: old for old, new in renames.items()}
+
+    def renamed(net):
+        base, _, finger = net.partition("_f")
+        return renames.get(base, base) + (f"_f{finger}" if finger else "")
+
+    shapes = {(shape.layer, shape.net, shape.box) for shape in drawn.shapes}
+    flipped = {(layer, renamed(net), (drawn.width - x1, y0, drawn.width - x0, y1)) for layer, net, (x0, y0, x1, y1) in shapes}
+    assert shapes == flipped
+    assert {"D0", "D1", "Q0", "Q1"} <= set(drawn.pins)
+
+
+def test_jumper_needs_one_net_at_both_ends(pair, table):
+    print("giving a jumper's two ends different nets, and a side to a region with no jumper")
+    _, fingers = pair
+    changed = cell.load("mtdreg2_x1", ROOT / "cells")
+    changed.jumpers = [jumper for jumper in changed.jumpers if jumper != ("r21", "G1")]
+    with pytest.raises(UmdrilError, match="puts a side on a region with no jumper"):
+        layout.draw(changed, fingers, table)
+    changed = cell.load("mtdreg2_x1", ROOT / "cells")
+    changed.wires["X1"] = [path for path in changed.wires["X1"] if path != ["r21>.G1", "c21.G1"]]
+    with pytest.raises(UmdrilError, match="the jumper at r21.G1 needs one net's metal at both ends"):
+        layout.draw(changed, fingers, table)
+
+
+def test_mirror_needs_a_centre(pair, table):
+    print("naming a region off the centre as the mirror axis")
+    _, fingers = pair
+    changed = cell.load("mtdreg2_x1", ROOT / "cells")
+    changed.mirror = ("r10", changed.mirror[1])
+    with pytest.raises(UmdrilError, match="no mirror image"):
+        layout.draw(changed, fingers, table)

@@ -11,7 +11,6 @@ from pathlib import Path
 
 import pytest
 
-from conftest import load_case
 from umdril import UmdrilError, cell, characterise, constraints, liberty, spice, verilog
 from umdril.logic import Function
 
@@ -235,7 +234,7 @@ def register_result(description, corner="typ_1p20V_25C"):
 
 @pytest.fixture(scope="module")
 def registers():
-    return {"mtdreg_x1": cell.load("mtdreg_x1", ROOT / "cells"), "mtdreg2_x1": load_case("mtdreg2_x1")}
+    return {"mtdreg_x1": cell.load("mtdreg_x1", ROOT / "cells"), "mtdreg2_x1": cell.load("mtdreg2_x1", ROOT / "cells")}
 
 
 def register_library(registers, th22, result):

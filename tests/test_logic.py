@@ -5,7 +5,6 @@ from pathlib import Path
 
 import pytest
 
-from conftest import load_case
 from umdril import UmdrilError, cell
 from umdril.logic import Expression, Function, StateTable
 
@@ -78,7 +77,7 @@ def rail():
 
 @pytest.fixture(scope="module")
 def bit():
-    return load_case("mtdreg2_x1").function
+    return cell.load("mtdreg2_x1", ROOT / "cells").function
 
 
 def legal(function, vector):

@@ -1,11 +1,11 @@
-"""The start sizing of the register rail reproduces every row of its table at both corners with 30 fF on Q"""
+"""The start sizing of the register cells reproduces every row of the rail's table at both corners with 30 fF on Q"""
 
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from umdril import spice
+from umdril import cell, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -39,15 +39,28 @@ STEPS = [
 ]
 
 
-def deck(netlist, corner, subckt="mtdreg_x1_start"):
-    """Sources, the rail with 30 fF on Q, and Q measured at the end of every step."""
+def pair_steps():
+    """The steps on mtdreg2_x1: D0 takes D, D1 its complement, and each Q follows the cell's function."""
+    function = cell.load("mtdreg2_x1", ROOT / "cells").function
+    vector_of = lambda levels: tuple({"D0": levels[0], "D1": 1 - levels[0], "KO": levels[1], "NKO": 1 - levels[1],
+                                      "S0": levels[2], "NSL": levels[3]}[pin] for pin in function.inputs)
+    state, found = None, []
+    for levels, _, label in STEPS:
+        state, shown = function.settle(vector_of(levels), state)
+        found.append((levels, shown, label))
+    return found
+
+
+def deck(netlist, corner, subckt="mtdreg_x1_start", pair=False):
+    """Sources, the rail (or the pair, with D1 the complement of D) with 30 fF on each Q, and each Q at the end of every step."""
     vdd = corner.vdd
     columns = {"D": 0, "KO": 1, "S0": 2, "NSL": 3}
-    lines = [f"* mtdreg_x1 rows at {corner.name}", spice.header(corner), f'.include "{netlist}"']
-    for pin, column in [*columns.items(), ("NKO", 1)]:
+    lines = [f"* {subckt} rows at {corner.name}", spice.header(corner), f'.include "{netlist}"']
+    sources = [*columns.items(), ("NKO", 1)] + ([("D1", 0)] if pair else [])
+    for pin, column in sources:
         points, level = [], None
         for number, (levels, _, _) in enumerate(STEPS):
-            value = levels[column] if pin != "NKO" else 1 - levels[column]
+            value = 1 - levels[column] if pin in ("NKO", "D1") else levels[column]
             start = number * STEP_NS
             if level is None:
                 points.append(f"0 {value * vdd:g}")
@@ -55,21 +68,27 @@ def deck(netlist, corner, subckt="mtdreg_x1_start"):
                 points += [f"{start:g}n {level * vdd:g}", f"{start + EDGE_NS:.4g}n {value * vdd:g}"]
             level = value
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
-    lines += [f"vdd vdd 0 {vdd:g}", f"xrail d ko nko s0 nsl q vdd 0 {subckt}", f"cload q 0 {LOAD_FF}f",
+    outputs = ["q0", "q1"] if pair else ["q"]
+    pins = "d d1 ko nko s0 nsl q0 q1" if pair else "d ko nko s0 nsl q"
+    lines += [f"vdd vdd 0 {vdd:g}", f"xrail {pins} vdd 0 {subckt}", *(f"c{out} {out} 0 {LOAD_FF}f" for out in outputs),
               ".option klu method=gear reltol=1e-4", ".control", f"tran 5p {len(STEPS) * STEP_NS:g}n"]
-    lines += [f"meas tran q{number} find v(q) at={(number + 1) * STEP_NS - 0.05:g}n" for number in range(len(STEPS))]
+    lines += [f"meas tran {out}_{number} find v({out}) at={(number + 1) * STEP_NS - 0.05:g}n"
+              for number in range(len(STEPS)) for out in outputs]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def rows_failed(netlist, corner, folder):
-    log = spice.run(deck(netlist, corner), folder, f"rows_{corner.name}")
-    found = spice.values(log, [f"q{number}" for number in range(len(STEPS))])
+def rows_failed(netlist, corner, folder, subckt="mtdreg_x1_start", pair=False):
+    log = spice.run(deck(netlist, corner, subckt, pair), folder, f"rows_{corner.name}")
+    outputs = ["q0", "q1"] if pair else ["q"]
+    found = spice.values(log, [f"{out}_{number}" for number in range(len(STEPS)) for out in outputs])
+    expected = [shown for _, shown, _ in pair_steps()] if pair else [(level,) for _, level, _ in STEPS]
     failed = []
-    for number, (levels, expected, label) in enumerate(STEPS):
-        volts = found[f"q{number}"]
-        if abs(volts - expected * corner.vdd) > 0.1 * corner.vdd:
-            failed.append(f"step {number} ({label}): Q at {volts:.3f} V, not {expected}")
+    for number, (_, _, label) in enumerate(STEPS):
+        for out, level in zip(outputs, expected[number]):
+            volts = found[f"{out}_{number}"]
+            if abs(volts - level * corner.vdd) > 0.1 * corner.vdd:
+                failed.append(f"step {number} ({label}): {out.upper()} at {volts:.3f} V, not {level}")
     return failed
 
 
@@ -80,19 +99,26 @@ def test_steps_cover_the_rail_table():
     assert not any(levels[2] and not levels[3] for levels, _, _ in STEPS), "S0 = 1 with NSL = 0 is illegal"
 
 
-def test_start_sizing_rows_at_both_corners(tmp_path):
-    netlist = ROOT / "build" / "extracted" / "mtdreg_x1_start.spice"
+def test_pair_steps_follow_the_table():
+    print("checking the pair's expected levels against the rail's")
+    for (levels, expected, label), (_, shown, _) in zip(STEPS, pair_steps()):
+        assert shown[0] == expected, label
+
+
+@pytest.mark.parametrize("name,pair", [("mtdreg_x1", False), ("mtdreg2_x1", True)])
+def test_start_sizing_rows_at_both_corners(tmp_path, name, pair):
+    netlist = ROOT / "build" / "extracted" / f"{name}_start.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing: `make extract` writes the start sizing's netlist")
 
-    def at(name):
-        print(f"running the rail's rows at {name} with {LOAD_FF} fF on Q")
-        return name, rows_failed(netlist, spice.corner(name), tmp_path / name)
+    def at(corner_name):
+        print(f"running {name}'s rows at {corner_name} with {LOAD_FF} fF on Q")
+        return corner_name, rows_failed(netlist, spice.corner(corner_name), tmp_path / corner_name, f"{name}_start", pair)
 
     with ThreadPoolExecutor(len(CORNERS)) as workers:
         results = dict(workers.map(at, CORNERS))
-    for name, failed in results.items():
-        print(f"{name}: {len(failed)} rows failed", *failed, sep="\n  ")
+    for corner_name, failed in results.items():
+        print(f"{corner_name}: {len(failed)} rows failed", *failed, sep="\n  ")
     assert not any(results.values())
 
 

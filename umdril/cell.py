@@ -55,6 +55,8 @@ class Cell(Pins):
     cycle: dict = None
     complements: dict = dataclasses.field(default_factory=dict)
     keep_order: set = dataclasses.field(default_factory=set)
+    jumpers: list = dataclasses.field(default_factory=list)
+    mirror: tuple = None
     template: str = None
     constraints: list = dataclasses.field(default_factory=list)
 
@@ -95,6 +97,7 @@ def load(name, cells_folder="cells"):
     return Cell(name=name, ports=list(module.PORTS), devices=devices, groups=dict(module.START),
                 fingers=dict(getattr(module, "FINGERS", {})), split_nets=set(getattr(module, "SPLIT_NETS", ())),
                 columns=list(module.COLUMNS), wires=dict(module.WIRES), bars=list(getattr(module, "BARS", [])),
+                jumpers=list(getattr(module, "JUMPERS", [])), mirror=getattr(module, "MIRROR", None),
                 start=dict(module.START), source=path,
                 function=function_of(module, path), cycle=dict(getattr(module, "CYCLE", {})),
                 complements=dict(getattr(module, "COMPLEMENTS", {})), keep_order=set(getattr(module, "KEEP_ORDER", ())),

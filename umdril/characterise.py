@@ -346,8 +346,10 @@ def collect(description, corner, plan, states, found):
                     if delay <= 0 or transition <= 0:
                         raise UmdrilError(f"{description.name} at {corner.name}: {group.pin} to {output} gives delay {delay:.3g} s "
                                           f"and transition {transition:.3g} s at {slew} ns, {load} pF")
-                    # Rising output: the supply also charges the load, which is switching energy, not internal
-                    internal = supplied - (load * 1e-12 * vdd ** 2 if new else 0.0)
+                    # The supply also charges each rising output's load, which is switching energy, not internal,
+                    # and the rest is shared among the outputs that the edge moves
+                    rising = sum(1 for other in moved if event.outputs_after[outputs.index(other)])
+                    internal = (supplied - rising * load * 1e-12 * vdd ** 2) / len(moved)
                     entry["delay"][row][column] = delay * 1e9
                     entry["transition"][row][column] = transition * 1e9
                     entry["energy"][row][column] = internal * 1e12

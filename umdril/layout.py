@@ -170,7 +170,30 @@ def items_of(cell, fingers):
                           "halves": gate_halves(n_row[right].gate, p_row[right].gate)}
                 columns.append(column)
                 order.append(("c", column["index"]))
-    return segments, regions, columns, order
+    return segments, regions, columns, with_jumpers(cell, regions, order)
+
+
+def jumper_places(cell, regions):
+    """{region index: gate tracks} of the description's poly jumpers."""
+    places = defaultdict(set)
+    for entry in cell.jumpers:
+        found = re.fullmatch(r"r(\d+)", str(entry[0])) if isinstance(entry, tuple) and len(entry) == 2 else None
+        if not found or entry[1] not in T.GATE_TRACKS or int(found.group(1)) >= len(regions):
+            raise UmdrilError(f"{cell.name}: a jumper is written (region, gate track), as ('r5', 'G2'), got {entry!r}")
+        places[int(found.group(1))].add(entry[1])
+    return places
+
+
+def with_jumpers(cell, regions, order):
+    """The drawing order with the two ends of each jumper, r5< and r5>, on either side of its region."""
+    places = jumper_places(cell, regions)
+    extended = []
+    for item in order:
+        if item[0] == "r" and item[1] in places:
+            extended += [("r<", item[1]), item, ("r>", item[1])]
+        else:
+            extended.append(item)
+    return extended
 
 
 def gate_halves(n_gate, p_gate):
@@ -190,7 +213,8 @@ def half_on(column, track):
 
 
 def name_of(item):
-    return f"{item[0]}{item[1]}"
+    kind = item[0]
+    return f"{kind[0]}{item[1]}{kind[1:]}"
 
 
 def parse_wires(cell, regions, columns, order):
@@ -207,7 +231,10 @@ def parse_wires(cell, regions, columns, order):
         if index >= (len(regions) if kind == "r" else len(columns)):
             raise UmdrilError(f"{cell.name}: wire point {text} of {net} names no {'region' if kind == 'r' else 'column'} {kind}{index}")
         if side and kind == "r":
-            raise UmdrilError(f"{cell.name}: wire point {text} of {net} puts a side on a region; only a column's gate contact has one")
+            if (kind + side, index) not in sequence:
+                raise UmdrilError(f"{cell.name}: wire point {text} of {net} puts a side on a region with no jumper; "
+                                  "only a column's gate contact and a jumper's ends have one")
+            return (kind + side, index), track
         if kind == "c" and side:
             known = sides.setdefault(index, side)
             if known != side:
@@ -360,6 +387,17 @@ def plan_contacts(cell, regions, columns, wiring, fingers, rules):
         for half, track in gate_contacts[column["index"]]:
             join(("column", column["index"], half), ("m", ("c", column["index"]), track))
 
+    # A jumper's poly joins the metal at its two ends
+    jumpers = {}
+    for index, tracks in jumper_places(cell, regions).items():
+        for track in sorted(tracks):
+            left, right = metal.get((("r<", index), track)), metal.get((("r>", index), track))
+            if left is None or left != right:
+                raise UmdrilError(f"{cell.name}: the jumper at r{index}.{track} needs one net's metal at both ends, "
+                                  f"r{index}<.{track} and r{index}>.{track}")
+            join(("m", ("r<", index), track), ("m", ("r>", index), track))
+            jumpers[index, track] = left
+
     bars = []
     for bar in cell.bars:
         if not (isinstance(bar, tuple) and len(bar) == 3):
@@ -403,7 +441,7 @@ def plan_contacts(cell, regions, columns, wiring, fingers, rules):
     for port in cell.ports:
         if port not in terminals:
             raise UmdrilError(f"{cell.name}: port {port} reaches no device")
-    return region_contacts, gate_contacts, bars
+    return region_contacts, gate_contacts, bars, jumpers
 
 
 def draw(cell, fingers, rules):
@@ -411,13 +449,16 @@ def draw(cell, fingers, rules):
     template.check_rows(rules)
     segments, regions, columns, order = items_of(cell, fingers)
     wiring = parse_wires(cell, regions, columns, order)
-    region_contacts, gate_contacts, bars = plan_contacts(cell, regions, columns, wiring, fingers, rules)
+    region_contacts, gate_contacts, bars, jumpers = plan_contacts(cell, regions, columns, wiring, fingers, rules)
 
     cont, cont_act, m1_end = rules.nm("Cnt.a"), rules.nm("Cnt.c"), rules.nm("M1.c1")
     endcap, poly_space = rules.nm("Gat.c"), rules.nm("Gat.b")
     via, via_side, via_end = rules.nm("V1.a"), rules.nm("V1.c"), rules.nm("V1.c1")
     m2_width, m2_side, m2_end = rules.nm("M2.a"), rules.nm("M2.c"), rules.nm("M2.c1")
     half, pad_half = cont // 2, cont // 2 + m1_end
+
+    # A jumper's ends stand M1.b off a run through the middle of its region
+    jump = half + rules.nm("M1.b") + pad_half
     m2_half = max(m2_width // 2, via // 2 + m2_side)
 
     # Metal of one item: pads on tracks, runs between them, and any Metal2 with its vias
@@ -448,10 +489,13 @@ def draw(cell, fingers, rules):
 
     compactor = Compactor(rules)
     region_x, column_x, pad_x, series_gaps = {}, {}, {}, []
+    placed_by_item = {}
     previous_gate = None  # (x, length) of the last column placed in the segment
     segment_now = None
 
     for kind, index in order:
+        if kind in ("r<", "r>"):
+            continue
         if kind == "r":
             region = regions[index]
             if region["segment"] != segment_now:
@@ -470,6 +514,17 @@ def draw(cell, fingers, rules):
                     shapes.append(Shape("Cont.keep", region[row], (-half - left, y - half, half + right, y + half)))
                 shapes.append(Shape("Metal1", region[row], (-pad_half, y - half, pad_half, y + half)))
             shapes += item_metal(("r", index), 0)
+
+            # Poly jumpers under the region's own run, with a contact at each end
+            ends = [track for (at, track) in jumpers if at == index]
+            for track in ends:
+                net, y = jumpers[index, track], T.TRACKS[track]
+                shapes.append(Shape("GatPoly", net, (-jump - PAD_HALF, y - PAD_HALF, jump + PAD_HALF, y + PAD_HALF)))
+                for x in (-jump, jump):
+                    shapes.append(Shape("Cont.poly", net, (x - half, y - half, x + half, y + half)))
+                    shapes.append(Shape("Metal1", net, (x - pad_half, y - half, x + pad_half, y + half)))
+            if ends:
+                shapes += item_metal(("r<", index), -jump) + item_metal(("r>", index), jump)
             if region["end"]:
                 reach = (-half - cont_act, half + cont_act)
                 shapes.append(Shape("Activ", "", (reach[0], T.NMOS_TOP - max(region["n_heights"]), reach[1], T.NMOS_TOP), owner))
@@ -478,7 +533,9 @@ def draw(cell, fingers, rules):
                 region_x[index] = None
                 continue
             floor = previous_gate[0] + previous_gate[1] if previous_gate else None
+            count = len(compactor.placed)
             region_x[index] = compactor.place(shapes, floor, alignment(("r", index), 0))
+            placed_by_item[kind, index] = compactor.placed[count:]
             continue
 
         # Gate column: poly, pads, contacts and metal
@@ -510,7 +567,9 @@ def draw(cell, fingers, rules):
         before = regions[column_region_left(regions, column)]
         if previous_gate and region_x.get(before["index"]) is None:
             floor = previous_gate[0] + previous_gate[1] + poly_space
+        count = len(compactor.placed)
         offset = compactor.place(shapes, floor, alignment(("c", index), centre))
+        placed_by_item["c", index] = compactor.placed[count:]
         if previous_gate and region_x.get(before["index"]) is None:
             series_gaps.append(offset - previous_gate[0] - previous_gate[1])
         column_x[index] = offset
@@ -519,14 +578,19 @@ def draw(cell, fingers, rules):
 
     # Width: the farthest shape plus its half space, in whole sites
     margins = edge_margins(rules)
-    reach_right = max(shape.box[2] + margins.get(shape.layer, 0) for shape in compactor.placed)
-    width = -(-reach_right // T.SITE) * T.SITE
+    if cell.mirror:
+        width = mirror_left_half(cell, order, columns, placed_by_item, compactor, region_x, column_x, pad_x, margins)
+    else:
+        reach_right = max(shape.box[2] + margins.get(shape.layer, 0) for shape in compactor.placed)
+        width = -(-reach_right // T.SITE) * T.SITE
     template.check_width(width)
 
     shapes = [shape for shape in compactor.placed if shape.layer not in ("Activ", "Cont.keep")]
 
     # Horizontal runs between items
     def metal_x(item):
+        if item[0] in ("r<", "r>"):
+            return region_x[item[1]] + (jump if item[0] == "r>" else -jump)
         return region_x[item[1]] if item[0] == "r" else pad_x[item[1]]
 
     for net, track, first, second, _ in wiring["horizontal"]:
@@ -562,6 +626,53 @@ def draw(cell, fingers, rules):
     drawn = Drawn(cell.name, width, shapes, dict(pins), [column_x[index] for index in range(len(columns))], series_gaps)
     check_access(drawn, [port for port in cell.ports if port not in SUPPLIES.values()])
     return drawn
+
+
+def mirror_left_half(cell, order, columns, placed_by_item, compactor, region_x, column_x, pad_x, margins):
+    """Replace everything left of the centre region by the mirror image of what lies right of it, with the
+    nets of one half renamed to the other's, and centre the cell in whole sites. Returns the width."""
+    centre, renames = cell.mirror
+    found = re.fullmatch(r"r(\d+)", str(centre))
+    if not found or ("r", int(found.group(1))) not in order:
+        raise UmdrilError(f"{cell.name}: MIRROR must name the centre region, as ('r11', renames), got {centre!r}")
+    middle = order.index(("r", int(found.group(1))))
+    left, right = order[:middle], order[middle + 1:]
+    swapped = {"r": "r", "c": "c", "r<": "r>", "r>": "r<"}
+    pairs = list(zip(reversed(left), right))
+    if len(left) != len(right) or any(swapped[kind] != other[0] for (kind, _), other in zip(right, reversed(left))):
+        raise UmdrilError(f"{cell.name}: the items left of {centre} are no mirror image of those right of it")
+
+    def renamed(net):
+        base, finger = (net.split("_f", 1) + [None])[:2]
+        base = renames.get(base, base)
+        return base if finger is None else f"{base}_f{finger}"
+
+    axis = 2 * region_x[order[middle][1]]
+    mirrored = []
+    for (left_item, right_item) in pairs:
+        for shape in placed_by_item.get(right_item, []):
+            x0, y0, x1, y1 = shape.box
+            mirrored.append(Shape(shape.layer, renamed(shape.net), (axis - x1, y0, axis - x0, y1), shape.owner))
+        kind, index = right_item
+        if kind == "r":
+            region_x[left_item[1]] = None if region_x[index] is None else axis - region_x[index]
+        elif kind == "c":
+            column_x[left_item[1]] = axis - column_x[index] - columns[index]["length"]
+            pad_x[left_item[1]] = axis - pad_x[index]
+    lefts = {item for item, _ in pairs}
+    kept = [shape for item, shapes in placed_by_item.items() if item not in lefts for shape in shapes]
+    compactor.placed = kept + mirrored
+
+    # Move the whole so that the left edge keeps its margins, then centre the axis in whole sites
+    shift = max(margins.get(shape.layer, 0) - shape.box[0] for shape in compactor.placed)
+    width = -(-(axis + 2 * shift) // T.SITE) * T.SITE
+    move = (width - axis) // 2
+    compactor.placed = [shape.moved(move) for shape in compactor.placed]
+    for table in (region_x, column_x, pad_x):
+        for key, value in table.items():
+            if value is not None:
+                table[key] = value + move
+    return width
 
 
 def column_region_left(regions, column):

@@ -36,7 +36,7 @@ def lvs_devices(report, cell):
 
 
 def count_problems(cell, lvs_devices, cdl_devices, expected):
-    """What is wrong with a cell's device count: LVS against its CDL and against the count the plan states."""
+    """What is wrong with a cell's device count: LVS against its CDL and against the count that the cell must have."""
     problems = []
     if lvs_devices != cdl_devices:
         problems.append(f"{cell}: LVS matched {lvs_devices} devices, its CDL holds {cdl_devices}")

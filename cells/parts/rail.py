@@ -24,7 +24,7 @@ RAIL = [
 # Nets that every rail of a cell shares
 SHARED = {"S0", "NSL", "KO", "NKO", "VDD", "VSS"}
 
-# Start sizing, (width, length) in um, by the plan's rule: a stack of two takes twice the kit's
+# Start sizing, (width, length) in um, by the rule of every start sizing: a stack of two takes twice the kit's
 # x1 widths (0.74 um NMOS, 1.12 um PMOS), the sleep devices are sized like the stack that they
 # serve, and the keeper is the narrowest diffusion that takes a contact with a longer channel.
 START = {

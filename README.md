@@ -17,12 +17,12 @@ Each cell sits in the kit's 3.78 um row, abuts the kit's own cells and has the s
 | th23s_x1 | TH23 (AB + AC + BC) with sleep to 0 | A B C S | Y | not built yet |
 | th33s_x1 | TH33 (ABC) with sleep to 0 | A B C S | Y | not built yet |
 | mtdreg_x1 | sleepable register rail with ko gating | D KO NKO S0 NSL | Q | drawn and characterised at both corners, in the routed block. Its cycle bench rows are open (signoff/pending) |
-| mtdreg2_x1 | dual-rail register bit made of two mirrored rails | D0 D1 KO NKO S0 NSL | Q0 Q1 | not drawn yet: its transistor list, function and Liberty writer are tested, its layout is open (signoff/pending) |
+| mtdreg2_x1 | dual-rail register bit made of two mirrored rails | D0 D1 KO NKO S0 NSL | Q0 Q1 | drawn and characterised at both corners, in the routed block. Its cycle bench rows and its device count are open (signoff/pending) |
 | spgen_x1 | spacer generator that remembers the previous spacer | KO RST | S0 NS0 S1 NSL KOR NKOR | not built yet |
 
 th22_x1 is 11 sites wide (5.28 um by 3.78 um, 19.96 um2, as `signoff run` reports it), against 9.07 um2 for the kit's sg13g2_and2_1. Its set and reset stacks are twice the kit's x1 widths and take two fingers each, with the inputs in opposite order in the two fingers, so that A and B each sit once next to the output node. Its keeper is split into one series branch per input. The cell holds 18 drawn transistors for its 14 devices. It is wired in poly and Metal1 only, as the kit's cells are, and doc/cell_template.md describes the template and its wiring rule.
 
-mtdreg_x1 is one rail of a dual-rail register. While KO is 1 it passes D to an inner node, and Q shows the spacer that S0 (all-zero) or NSL = 0 (all-one) forces, or D when neither sleep is asserted. When the sleep is released Q shows the captured value, and when KO falls (NKO rises) the rail holds it, whatever D does. KO = 0 with one sleep asserted is legal: Q shows that spacer and the stored value is lost. S0 = 1 with NSL = 0 is illegal, and NKO must be the complement of KO. You use two rails for one dual-rail bit, driven by the same S0, NSL, KO and NKO.
+mtdreg_x1 is one rail of a dual-rail register. While KO is 1 it passes D to an inner node, and Q shows the spacer that S0 (all-zero) or NSL = 0 (all-one) forces, or D when neither sleep is asserted. When the sleep is released Q shows the captured value, and when KO falls (NKO rises) the rail holds it, whatever D does. KO = 0 with one sleep asserted is legal: Q shows that spacer and the stored value is lost. S0 = 1 with NSL = 0 is illegal, and NKO must be the complement of KO. mtdreg2_x1 is one dual-rail bit: two rails on the same S0, NSL, KO and NKO, drawn as mirror images, so you can also build a bit from two mtdreg_x1.
 
 | S0 | NSL | KO | NKO | Q |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ mtdreg_x1 is one rail of a dual-rail register. While KO is 1 it passes D to an i
 | 1 | 1 | 0 | 1 | 0, and the stored value is lost |
 | 0 | 0 | 0 | 1 | 1, and the stored value is lost |
 
-The release is timed in Liberty: S0 must fall (or NSL rise) at least the stated time before KO falls (or NKO rises), as a non-sequential setup on S0 against KO and on NSL against NKO, characterised with max_capacitance (30 fF) on Q. tests/test_release_sta.py shows OpenSTA passing the order in which KO follows the sleep through a delay gate, and failing the reverse. The 12 devices of the rail live once in cells/parts/rail.py, and both register cells take them from there. mtdreg_x1 is 17 sites wide (8.16 um, 30.85 um2), as wide as the kit's latch sg13g2_dlhq_1 (30.84 um2).
+The release is timed in Liberty: S0 must fall (or NSL rise) at least the stated time before KO falls (or NKO rises), as a non-sequential setup on S0 against KO and on NSL against NKO, characterised with max_capacitance (30 fF) on Q. tests/test_release_sta.py shows OpenSTA passing the order in which KO follows the sleep through a delay gate, and failing the reverse. The 12 devices of the rail live once in cells/parts/rail.py, and both register cells take them from there. mtdreg_x1 is 17 sites wide (8.16 um, 30.85 um2), as wide as the kit's latch sg13g2_dlhq_1 (30.84 um2). mtdreg2_x1 is 54 sites wide (25.92 um, 97.98 um2), against 61.69 um2 for two sg13g2_dlhq_1, because its shared controls pass each rail's Q and X through poly jumpers (the cell template guide, section Registers, gives the layout).
 
 While S is 1, the output of a gate with the s suffix is 0. These gates have no hysteresis, because the sleep resets them.
 
@@ -100,7 +100,7 @@ A cell's TEMPLATE names how it is characterised. A gate (the default, th22_x1) r
 | side states | every reachable state in which the edge moves the output, over the inputs that can reach that output. Where an edge has more than one, each gets a table under `when`, and the table with no condition holds the slowest |
 | timing type | `rising_edge` (or `falling_edge`) for a pin that other pins are set up and held against and whose one edge alone moves the output, as KO to Q, like the kit's latch GATE to Q. Every other arc is `combinational` |
 | state | a `statetable` group, read by OpenSTA, Yosys and signoff |
-| output internal power | energy from the cell's supply over the event, less the standing leakage. A rising output's table is also less the load's C V², so rise plus fall is the energy beyond C V² |
+| output internal power | energy from the cell's supply over the event, less the standing leakage and the C V² of each rising output's load, so rise plus fall is the energy beyond C V². An edge that moves two outputs (S0 on both rails of mtdreg2_x1) shares it equally between them |
 | input internal power | the mean supply energy of the input's edges that move no output |
 | pin capacitance | charge from the input's source over the swing, at 96.6 ps and the lightest load |
 | leakage | the supply's power at the operating point of every reachable state, and their mean as cell_leakage_power |
@@ -150,7 +150,7 @@ At the slow corner (1.08 V, 125 C) the same run gives 208.5 ps, 25.34 fJ, a gap 
 
 ## Routed block
 
-The routed block shows that the library's row cells abut the kit's cells, that the router reaches their pins, and that the result passes DRC and LVS. block/umdril_block.v is a 16-input completion tree of 15 th22_x1 with one dual-rail register bit. Each input port drives its leaf through an sg13g2_buf_1. The two halves of the tree feed the D of two mtdreg_x1 rails, whose S0, NSL, KO and NKO come from input ports through sg13g2_buf_1, and the two Q join at the root th22_x1, which reaches the output port `done` through another sg13g2_buf_1. Every row cell of the library belongs in the block, so each new row cell is added to the netlist with the cell itself.
+The routed block shows that the library's row cells abut the kit's cells, that the router reaches their pins, and that the result passes DRC and LVS. block/umdril_block.v is a 16-input completion tree of 15 th22_x1 with register cells before its root. Each input port drives its leaf through an sg13g2_buf_1. The two halves of the tree feed D0 and D1 of an mtdreg2_x1, whose Q0 and Q1 feed the D of two mtdreg_x1, and their two Q join at the root th22_x1, which reaches the output port `done` through another sg13g2_buf_1. S0, NSL, KO and NKO come from input ports through sg13g2_buf_1 and drive all three register cells. The block shows placement, routing, DRC and LVS; with one set of controls on two register stages it is no working pipeline. Every row cell of the library belongs in the block, so each new row cell is added to the netlist with the cell itself.
 
 `make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform with the LEF, typical Liberty and GDS that build/ holds at the time, so a redrawn cell is routed as soon as `make layouts` and `make liberty` have run. The netlist is placed as written. Synthesis is skipped, the steps that buffer ports, remove buffers, repair timing and insert antenna diodes are switched off, and every net is marked dont_touch. After the run, block/figures.py checks that the final database holds exactly the netlist's instances plus fill cells, and writes the cell count, areas, utilisation and wire length per layer to build/block/figures.txt. The flow starts in an empty build/block/ and logs to build/block/flow.log. Its results are renamed to build/block/6_final.odb and 6_final.gds only after that check passes.
 
