@@ -33,7 +33,7 @@ mtdreg_x1 is one rail of a dual-rail register. While KO is 1 it passes D to an i
 | 1 | 1 | 0 | 1 | 0, and the stored value is lost |
 | 0 | 0 | 0 | 1 | 1, and the stored value is lost |
 
-The release is timed in Liberty: S0 must fall (or NSL rise) at least the stated time before KO falls (or NKO rises), as a non-sequential setup on S0 against KO and on NSL against NKO, characterised with max_capacitance (30 fF) on Q. tests/test_release_sta.py shows OpenSTA passing the order in which KO follows the sleep through a delay gate, and failing the reverse. The 12 devices of the rail live once in cells/parts/rail.py, and both register cells take them from there. mtdreg_x1 is 17 sites wide (8.16 um, 30.85 um2), as wide as the kit's latch sg13g2_dlhq_1 (30.84 um2). mtdreg2_x1 is 54 sites wide (25.92 um, 97.98 um2), against 61.69 um2 for two sg13g2_dlhq_1, because its shared controls pass each rail's Q and X through poly jumpers (the cell template guide, section Registers, gives the layout).
+The release is timed in Liberty: S0 must fall (or NSL rise) at least the stated time before KO falls (or NKO rises), as a non-sequential setup on S0 against KO and on NSL against NKO, characterised with max_capacitance (30 fF) on Q. tests/test_release_sta.py shows OpenSTA passing the order in which KO follows the sleep through a delay gate, and failing the reverse. The 12 devices of the rail live once in cells/parts/rail.py, and both register cells take them from there. mtdreg_x1 is 17 sites wide (8.16 um, 30.85 um2 as `signoff run` reports it in the CI run of commit d290267), as wide as the kit's latch sg13g2_dlhq_1 (30.84 um2). mtdreg2_x1 is 54 sites wide (25.92 um, 97.98 um2 in the same run), against 61.69 um2 for two sg13g2_dlhq_1, because its shared controls pass each rail's Q and X through poly jumpers (the cell template guide, section Registers, gives the layout).
 
 While S is 1, the output of a gate with the s suffix is 0. These gates have no hysteresis, because the sleep resets them.
 
@@ -119,6 +119,8 @@ Setup and hold follow the way that signoff's arcs check judges them: the cell mu
 Before a value is taken, every output is checked to have settled within 5% of the rail that the function gives, at the end of every event. An output that has not settled, an ngspice error, or a measure that does not trigger stops the step, and no Liberty file is written. The Verilog views take their path delays from the typical Liberty at 96.6 ps and 10 fF, and a register's `$setuphold` of D against the falling KO from its setup and hold tables at 96.6 ps on both pins.
 
 In the CI run of commit 6b865a9 on 8 cores, characterisation of th22_x1 took 51 s for both corners together, one process for each. In that run signoff's arcs check passed all 34 items it simulated, and the largest delay or slew error was 0.4% (typical corner) and 0.3% (slow corner), against the 5% or 2 ps allowed.
+
+In the CI run of commit d290267 on 8 cores, characterisation of th22_x1, mtdreg_x1 and mtdreg2_x1 took 213 s, most of it the tables of mtdreg2_x1. signoff's arcs check passed 311 of its 312 items. The largest delay or slew error of the registers was 2.75% (1.49 ps, typical corner) and 2.65% (2.15 ps, slow corner), both on Q of mtdreg_x1 falling as NSL rises with KO high. Every setup and hold passed: the cell works at the stated value and is disturbed 30% short of it. The one miss is the rise plus fall power of S0 itself on mtdreg2_x1 at the slow corner, 1.39 fJ in the table against 0.42 to 0.47 fJ in signoff's run; it stands in signoff/pending.
 
 ## Cycle bench
 

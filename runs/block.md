@@ -1,6 +1,6 @@
 # Routed block
 
-The routed block is a 16-input completion tree of 15 th22_x1, with an sg13g2_buf_1 on each input and one on the output. Beside it, the same netlist is routed with sg13g2_mux2_1 in place of each th22_x1 (A0 and S on A, A1 on B, X on Y). That mux computes A and B on the same nets, so it shows how a kit cell routes under the same configuration. Both floorplans are set by utilisation, so the mux2_1 block has the smaller core.
+The routed block began as a 16-input completion tree of 15 th22_x1, with an sg13g2_buf_1 on each input and one on the output, and the tables below up to the section on the register cells are of that block. Beside it, the same netlist is routed with sg13g2_mux2_1 in place of each th22_x1 (A0 and S on A, A1 on B, X on Y). That mux computes A and B on the same nets, so it shows how a kit cell routes under the same configuration. Both floorplans are set by utilisation, so the mux2_1 block has the smaller core.
 
 ## Runs
 
@@ -37,6 +37,28 @@ Cell counts, areas and wire lengths are what block/figures.py wrote to figures.t
 The core is a whole number of sites and rows, so its utilisation lands above the 55% asked for when the cells' total width does not fill the rows evenly (58.4% for the 11-site th22_x1). Wire length is the centre line of each routed segment of the signal nets, so the power ring and rails are not in it. tests/test_block.py compares it, layer by layer, with the totals that the detailed router prints, and the via counts with the router's own. Every block holds exactly the instances of its netlist plus fill cells, and the platform adds no tap or tie cell.
 
 The redrawn th22_x1 routes like the kit's mux: no Metal4, and 79 Via1 for the block's 79 signal pins (45 on th22_x1, 34 on the buffers). Its block uses 7% more cell area than the mux2_1 block, because th22_x1 is 11 sites against the mux's 10, and 1.4% more signal wire.
+
+## The block with the register cells
+
+The register cells joined the block in commit d290267: an mtdreg2_x1 takes the two halves of the tree on D0 and D1, two mtdreg_x1 take its Q0 and Q1, and the root th22_x1 joins their Q. Four more sg13g2_buf_1 drive S0, NSL, KO and NKO from input ports. The figures are those of `make block` inside the `.ci/run` of commit d290267 on a fresh clone, 2026-12-23, 8 cores, and of signoff's routed check in the same run.
+
+| figure | value |
+|---|---|
+| th22_x1, mtdreg_x1, mtdreg2_x1, sg13g2_buf_1 | 15, 2, 1, 21 |
+| sg13g2_fill_1, _2, _4, _8 | 15, 12, 6, 19 |
+| instances in all | 91 |
+| die | 70.78 by 71.14 um (5035.3 um2) |
+| core | 33.12 by 30.24 um (1001.5 um2) |
+| cell area without fill | 611.5 um2 |
+| utilisation | 61.1% |
+| Metal2, Metal3, Metal4 wire | 373.0, 416.8, 0 um |
+| signal wire in all | 789.7 um |
+| Via1, Via2 | 108, 64 |
+| wall time of the make target | 45 s |
+| routed check, DRC | no violation |
+| routed check, LVS | 418 devices match |
+
+The 54-site mtdreg2_x1 is the widest cell in the rows, so the rows fill less evenly and the utilisation lands at 61.1%. The block still routes in Metal2 and Metal3 only.
 
 ## The markers of the earlier cell
 
