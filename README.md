@@ -175,7 +175,7 @@ signoff's routed check reads the two results through `[routed]` in signoff/umdri
 |---|---|
 | `signoff` | the machine's sign-off command, which judges the drawn cells and runs extraction and the benches |
 | ngspice | characterisation and the benches, with the kit's compiled device models |
-| OpenSTA and Yosys | reading the Liberty files in signoff's liberty check and in tests/test_liberty.py |
+| OpenSTA (`sta`) and Yosys | reading the Liberty files in signoff's liberty check and in tests/test_liberty.py, and timing the release order in tests/test_release_sta.py |
 | Magic | parasitic extraction through `signoff extract` |
 | OpenROAD-flow-scripts | placing and routing the block, with OpenROAD and KLayout. Set `FLOW_HOME` to its flow folder |
 | netgen | netlist comparison during sign-off |
