@@ -38,17 +38,6 @@ def test_only_the_stated_count_passes():
     assert count_problems("mtdreg_x1", 12, 13, 12) and count_problems("mtdreg_x1", 13, 12, 12)
 
 
-def test_merged_count_of_parallel_fingers():
-    print("counting a CDL whose fingers LVS merges")
-    text = ("M1_f0 Q X n VSS sg13_lv_nmos w=0.74u l=0.13u\nM1_f1 Q X n VSS sg13_lv_nmos w=0.74u l=0.13u\n"
-            "M2_f0 n A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nM2_f1 VSS A n VSS sg13_lv_nmos w=0.74u l=0.13u\n"
-            "M3 n A VSS VSS sg13_lv_nmos w=0.74u l=0.26u\n")
-    assert cdl.device_count(text) == 5
-    assert cdl.merged_count(text) == 3
-    with pytest.raises(UmdrilError, match="no transistor line"):
-        cdl.merged_count("M1 Q X\n")
-
-
 def test_missing_report_fails(tmp_path):
     with pytest.raises(UmdrilError, match="no signoff report"):
         lvs_devices(tmp_path / "report.json", "mtdreg_x1")
@@ -76,5 +65,5 @@ def test_register_device_count(name):
     devices, _ = lvs_devices(REPORT, name)
     netlist = Path("build/cdl") / f"{name}.cdl"
     assert netlist.is_file(), f"{netlist}: no CDL"
-    problems = count_problems(name, devices, cdl.merged_count(netlist.read_text()), REGISTERS[name])
+    problems = count_problems(name, devices, cdl.device_count(netlist.read_text()), REGISTERS[name])
     assert not problems, "; ".join(problems)

@@ -173,7 +173,7 @@ def test_parallel_fingers_are_one_device(rail, th22):
     print("writing the CDL of the rail, whose fingers share their nets, and of th22_x1, whose fingers don't")
     description, fingers = rail
     text = cdl.text(description, fingers)
-    assert len(fingers) == 22 and cdl.device_count(text) == 12 == cdl.merged_count(text)
+    assert len(fingers) == 22 and cdl.device_count(text) == 12
     assert "MMN_KO X KO nw VSS sg13_lv_nmos w=1.48u" in text and "MMP_Q X Q VDD VDD sg13_lv_pmos w=0.3u l=0.5u" in text
     description, fingers = th22
     assert cdl.device_count(cdl.text(description, fingers)) == len(fingers) == 18

@@ -1,6 +1,5 @@
 """CDL netlist writer"""
 
-from . import UmdrilError
 from .cell import KINDS
 
 
@@ -44,18 +43,3 @@ def device_count(netlist):
     """Transistor lines of a CDL text."""
     return sum(1 for line in netlist.splitlines() if line[:1].upper() == "M")
 
-
-def merged_count(netlist):
-    """Transistors of a CDL text once parallel fingers are merged, as LVS merges them: lines with one model,
-    gate, bulk and length between the same two nets count once."""
-    kinds = set()
-    for number, line in enumerate(netlist.splitlines(), 1):
-        if line[:1].upper() != "M":
-            continue
-        words = line.split()
-        lengths = [word for word in words if word.lower().startswith("l=")]
-        if len(words) < 6 or len(lengths) != 1:
-            raise UmdrilError(f"CDL line {number} is no transistor line: {line!r}")
-        _, drain, gate, source, bulk, model = words[:6]
-        kinds.add((model, gate, bulk, frozenset((drain, source)), lengths[0].lower()))
-    return len(kinds)

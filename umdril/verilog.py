@@ -6,11 +6,16 @@ from . import UmdrilError, liberty
 from .characterise import REFERENCE_LOAD, REFERENCE_SLEW
 
 
-def path_delays(library, cell, where):
-    """{(related, output): (rise, fall)} in ns at the reference point, from a cell's unconditional timing groups."""
+def cell_group(library, cell, where):
     group = library.first("cell", cell)
     if group is None:
         raise UmdrilError(f"{where}: no cell {cell}")
+    return group
+
+
+def path_delays(library, cell, where):
+    """{(related, output): (rise, fall)} in ns at the reference point, from a cell's unconditional timing groups."""
+    group = cell_group(library, cell, where)
     delays = {}
     for pin in group.all("pin"):
         for timing in pin.all("timing"):
@@ -34,9 +39,7 @@ def path_delays(library, cell, where):
 def timing_checks(library, cell, where):
     """{(data, edge of data, related, edge of related): (setup, hold)} in ns at the reference transitions, from the cell's
     setup and hold groups; a check that lacks one of the two takes 0 for it."""
-    group = library.first("cell", cell)
-    if group is None:
-        raise UmdrilError(f"{where}: no cell {cell}")
+    group = cell_group(library, cell, where)
     found = {}
     for pin in group.all("pin"):
         for timing in pin.all("timing"):
