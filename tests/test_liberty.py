@@ -359,7 +359,7 @@ def normalised_deck(description, corner):
 def test_th22_decks_unchanged(th22):
     print("comparing the decks of th22_x1 with those of its committed Liberty")
     expected = json.loads((CASES / "th22_x1_decks.json").read_text())
-    for corner in spice.corners():
+    for corner in spice.liberty_corners():
         assert normalised_deck(th22, corner) == expected[corner.name], corner.name
 
 
@@ -437,3 +437,25 @@ def test_sta_times_the_release_against_ko(registers, th22, result, tmp_path):
     assert "v r/S0 (mtdreg_x1)" in reports[0] and "v r/KO (mtdreg_x1)" in reports[0]
     assert "^ r/NSL (mtdreg_x1)" in reports[1] and "^ r/NKO (mtdreg_x1)" in reports[1]
     assert all("library non-sequential setup time" in report for report in reports)
+
+
+def test_liberty_corners_follow_the_configuration(tmp_path):
+    print("reading the corners that have a lib, from made-up configurations")
+    limits = tmp_path / "limits.toml"
+    limits.write_text("".join(f'[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = 1.2\ntemp = 25\n\n'
+                              for name, process in (("typ", "tt"), ("slow", "ss"), ("fast", "ff"))))
+    config = tmp_path / "config.toml"
+
+    # Each order of the configuration gives the specification's order
+    for order in (("slow", "typ"), ("typ", "slow")):
+        config.write_text("".join(f'[[corner]]\nname = "{name}"\nlib = ["{name}.lib"]\n\n' for name in order) + '[[corner]]\nname = "fast"\n')
+        assert [corner.name for corner in spice.liberty_corners(config, limits)] == ["typ", "slow"]
+
+    for text, message in (('[[corner]]\nname = "nokit_corner"\nlib = ["x.lib"]\n', "does not name"),
+                          ('[[corner]]\nname = "fast"\n', "no \\[\\[corner\\]\\] with a lib"),
+                          ("[[corner]\n", "not valid TOML")):
+        config.write_text(text)
+        with pytest.raises(UmdrilError, match=message):
+            spice.liberty_corners(config, limits)
+    with pytest.raises(UmdrilError, match="no sign-off configuration"):
+        spice.liberty_corners(tmp_path / "none.toml", limits)

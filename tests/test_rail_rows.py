@@ -1,4 +1,4 @@
-"""The start sizing of the register cells reproduces every row of the rail's table at both corners with 30 fF on Q"""
+"""The start sizing of the register cells reproduces every row of the rail's table at every corner with 30 fF on Q"""
 
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -8,7 +8,7 @@ import pytest
 from umdril import cell, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 LOAD_FF = 30
 STEP_NS = 2.0
 EDGE_NS = 0.0966 / 0.6
@@ -106,7 +106,7 @@ def test_pair_steps_follow_the_table():
 
 
 @pytest.mark.parametrize("name,pair", [("mtdreg_x1", False), ("mtdreg2_x1", True)])
-def test_start_sizing_rows_at_both_corners(tmp_path, name, pair):
+def test_start_sizing_rows_at_every_corner(tmp_path, name, pair):
     netlist = ROOT / "build" / "extracted" / f"{name}_start.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing: `make extract` writes the start sizing's netlist")

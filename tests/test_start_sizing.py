@@ -1,4 +1,4 @@
-"""The start sizing of th22_x1 reproduces every row at both corners and meets its delay cap"""
+"""The start sizing of th22_x1 reproduces every row at every corner and meets its delay cap"""
 
 import sys
 import tomllib
@@ -11,7 +11,7 @@ from umdril import cycle, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "umdril.limits.toml"
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 
 
 def locked_row(name):

@@ -97,10 +97,11 @@ def start_sizing(arguments):
 
 
 def liberty(arguments):
-    """Characterise every cell at every corner of the specification and write build/lib/umdril_CORNER.lib."""
+    """Characterise every cell at each corner that the sign-off configuration gives a Liberty file, and write
+    build/lib/umdril_CORNER.lib."""
     out = Path(arguments.out)
     names = arguments.cells or cell_names(arguments.cells_folder)
-    corner_names = arguments.corners.split(",") if arguments.corners else [corner.name for corner in spice.corners()]
+    corner_names = arguments.corners.split(",") if arguments.corners else [corner.name for corner in spice.liberty_corners()]
     descriptions = {name: cell.load(name, arguments.cells_folder) for name in names}
     areas = {}
     for name in names:
@@ -164,7 +165,7 @@ def main(argv=None):
     parser.add_argument("--sizing", default="sizing")
     parser.add_argument("--models", default="models")
     parser.add_argument("--cells-folder", default="cells")
-    parser.add_argument("--corners", help="comma-separated corners (default: every corner of the specification)")
+    parser.add_argument("--corners", help="comma-separated corners (default: the corners with a lib in signoff/umdril.toml)")
     arguments = parser.parse_intermixed_args(argv)
     step = {"layouts": layouts, "start-sizing": start_sizing, "liberty": liberty, "views": views, "update": update}[arguments.step]
     try:

@@ -12,6 +12,7 @@ from . import UmdrilError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "umdril.limits.toml"
+CONFIG = ROOT / "signoff" / "umdril.toml"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -52,6 +53,27 @@ def corners(path=LIMITS):
             raise UmdrilError(f"{path}: a [[corner]] lacks name, process, vdd or temp ({error})") from None
     if not found:
         raise UmdrilError(f"{path}: no [[corner]]")
+    return found
+
+
+def liberty_corners(config=CONFIG, path=LIMITS):
+    """The corners of the specification that the sign-off configuration gives a Liberty file, in the
+    specification's order. A corner of the specification with no lib there is not characterised yet."""
+    config = Path(config)
+    if not config.is_file():
+        raise UmdrilError(f"{config}: no sign-off configuration to take the Liberty corners from")
+    try:
+        entries = tomllib.loads(config.read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise UmdrilError(f"{config}: not valid TOML ({error})") from None
+    named = {entry.get("name") for entry in entries if entry.get("lib")}
+    known = corners(path)
+    unknown = named - {each.name for each in known}
+    if unknown:
+        raise UmdrilError(f"{config}: Liberty for corners that the specification does not name: {', '.join(sorted(map(str, unknown)))}")
+    found = [each for each in known if each.name in named]
+    if not found:
+        raise UmdrilError(f"{config}: no [[corner]] with a lib")
     return found
 
 
