@@ -8,8 +8,11 @@ PORTS = ["D0", "D1", "KO", "NKO", "S0", "NSL", "Q0", "Q1", "VDD", "VSS"]
 COMPLEMENTS = {"NKO": "KO"}
 
 # One inner node for each rail
-STATETABLE = [rail.statetable("D0", "IQ0"), rail.statetable("D1", "IQ1")]
-FUNCTION = {"Q0": rail.output("IQ0"), "Q1": rail.output("IQ1")}
+STATETABLE = rail.bit_statetables()
+FUNCTION = rail.bit_function()
+
+# Cycle bench: DATA0 asserts D0, DATA1 asserts D1
+CYCLE = rail.cycle()
 
 DEVICES = rail.devices("0") + rail.devices("1")
 START = dict(rail.START)
@@ -52,8 +55,8 @@ COLUMNS = [
 WIRES = {
     "D0": [["r9.G1", "c8.G1"], ["c9.G2", "r9.G2"], ["r9.G1", "r9.G2"], ["c10.G2", "r10>.G2"], ["r10<.G2", "c9.G2"], ["c8.G1", "r8>.G1"], ["r8<.G1", "c7.G1"]],
     "D1": [["r13.G1", "c13.G1"], ["c12.G2", "r13.G2"], ["r13.G1", "r13.G2"], ["c11.G2", "r12<.G2"], ["r12>.G2", "c12.G2"], ["c13.G1", "r14<.G1"], ["r14>.G1", "c14.G1"]],
-    "KO": [["r11.G1", "c10.G1"], ["c10.G1", "r10>.G1"], ["r10<.G1", "c9.G1"], ["r11.G1", "c11.G1"], ["c11.G1", "r12<.G1"], ["r12>.G1", "c12.G1"]],
-    "NKO": [["r11.P1", "c8>.P1"], ["c8>.G2", "c8>.P1"], ["c8>.G2", "r8>.G2"], ["r11.P1", "c13<.P1"], ["c13<.G2", "c13<.P1"], ["c13<.G2", "r14<.G2"]],
+    rail.gate("MN_KO"): [["r11.G1", "c10.G1"], ["c10.G1", "r10>.G1"], ["r10<.G1", "c9.G1"], ["r11.G1", "c11.G1"], ["c11.G1", "r12<.G1"], ["r12>.G1", "c12.G1"]],
+    rail.gate("MP_NKO"): [["r11.P1", "c8>.P1"], ["c8>.G2", "c8>.P1"], ["c8>.G2", "r8>.G2"], ["r11.P1", "c13<.P1"], ["c13<.G2", "c13<.P1"], ["c13<.G2", "r14<.G2"]],
     rail.gate("MN_NSL"): [["r7.G1", "c6.G1"], ["c2.G2", "c1.G2"], ["r11.P2", "c10.P2"], ["c7.P2", "c2.P2"], ["c10.P3", "c7.P3"], ["c10.P2", "c10.P3"], ["c7.P2", "c7.P3"], ["r7.G1", "r7.P2"], ["c2.G2", "c2.P2"], ["r15.G1", "c15.G1"], ["c19.G2", "c20.G2"], ["r11.P2", "c11.P2"], ["c14.P2", "c19.P2"], ["c11.P3", "c14.P3"], ["c11.P2", "c11.P3"], ["c14.P2", "c14.P3"], ["r15.G1", "r15.P2"], ["c19.G2", "c19.P2"]],
     "Q0": [["r5.T1", "c4.T1"], ["c4.T2", "r1.T2"], ["r1.G2", "c0.G2"], ["r6.P1", "r4.P1"], ["r2.P1", "r1.P1"], ["c4.T1", "c4.T2"], ["r4.T2", "r4.P1"], ["r1.T2", "r1.P1"]],
     "Q1": [["r17.T1", "c17.T1"], ["c17.T2", "r21.T2"], ["r21.G2", "c21.G2"], ["r16.P1", "r18.P1"], ["r20.P1", "r21.P1"], ["c17.T1", "c17.T2"], ["r18.T2", "r18.P1"], ["r21.T2", "r21.P1"]],

@@ -10,6 +10,9 @@ COMPLEMENTS = {"NKO": "KO"}
 STATETABLE = rail.statetable()
 FUNCTION = {"Q": rail.output()}
 
+# Cycle bench: a pair of rails, one instance on each, driven as a dual-rail bit
+CYCLE = rail.cycle(pair=True)
+
 DEVICES = rail.devices()
 START = dict(rail.START)
 FINGERS = dict(rail.FINGERS)
@@ -36,14 +39,14 @@ COLUMNS = [
     ("MN_KO.1", "MP_NKO.1"),
 ]
 
-# Metal1 paths on the template's tracks. The sleep wires take their nets from the rail's devices in
-# columns c0 and c2, so the drawing follows the transistor list.
+# Metal1 paths on the template's tracks. The sleep and KO/NKO wires take their nets from the rail's devices
+# in columns c0, c2, c9 and c10, so the drawing follows the transistor list.
 WIRES = {
     rail.gate("MN_S0"): [["c0.G1", "c1.G1"]],
     rail.gate("MN_NSL"): [["c2.G1", "r4.G1", "r4.G2", "c5.G2"]],
     "D": [["c6.G2", "c7.G2"]],
-    "KO": [["c9.G1", "c10.G1"]],
-    "NKO": [["c9.G2", "c10.G2"]],
+    rail.gate("MN_KO"): [["c9.G1", "c10.G1"]],
+    rail.gate("MP_NKO"): [["c9.G2", "c10.G2"]],
     "Q": [["r1.T1", "c1.T1", "c1.T2", "c2.T2", "c2.T1", "r4.T1"], ["r2.T2", "r2.G2", "c2.G2", "c2.P1", "c8.P1", "c8.G2"]],
     "X": [["c4.G1", "r9.G1", "r9.P1", "r11.P1", "r11.T1", "r9.T1"]],
     "no": [["r3.T2", "r5.T2"]],

@@ -86,21 +86,35 @@ def test_load_energy_is_c_v_squared(th22_typical, tmp_path):
     assert abs(rise - expected) < 0.1 * expected
 
 
-def test_shifted_window_is_caught(th22_typical, tmp_path):
+@pytest.fixture(scope="module")
+def bit_typical(tmp_path_factory):
+    print("running the cycle bench on mtdreg2_x1 at the typical corner, 10 fF")
+    netlist = ROOT / "build" / "extracted" / "mtdreg2_x1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run `make extract` first")
+    result = cycle.run(cycle.from_cell("mtdreg2_x1", ROOT / "cells"), netlist, tmp_path_factory.mktemp("bit"), corner=TYPICAL)
+    cycle.report(result, sys.stdout)
+    return netlist, result
+
+
+# The fault fails mtdreg2_x1_numpy in signoff; th22_x1 shows that the same shift is caught on a gate
+@pytest.mark.parametrize("name", ["mtdreg2_x1", "th22_x1"])
+def test_shifted_window_is_caught(name, th22_typical, bit_typical, tmp_path):
+    netlist, typical = bit_typical if name == "mtdreg2_x1" else (final_netlist(), th22_typical)
     patch = ROOT / "tests" / "faults" / "shifted_window.patch"
     assert patch.read_text().lower().startswith("deliberate test bug")
     if shutil.which("patch") is None:
         pytest.fail("the patch tool is missing, so the fault can't be planted")
 
     # Expected: the window loses the first DATA phase and takes in the quiet tail
-    phases = {phase.label: energy for phase, energy in th22_typical.phases}
-    cycles = sum(1 for phase, _ in th22_typical.phases if phase.kind.startswith("data"))
-    inside = sum(energy for phase, energy in th22_typical.phases if phase.cycle is not None)
-    print(f"phases {phases}; window {th22_typical.window_fj:.4f} fJ")
-    assert inside == pytest.approx(th22_typical.window_fj, rel=1e-4)
+    phases = {phase.label: energy for phase, energy in typical.phases}
+    cycles = sum(1 for phase, _ in typical.phases if phase.kind.startswith("data"))
+    inside = sum(energy for phase, energy in typical.phases if phase.cycle is not None)
+    print(f"phases {phases}; window {typical.window_fj:.4f} fJ")
+    assert inside == pytest.approx(typical.window_fj, rel=1e-4)
     expected = (phases["tail"] - phases["d1"]) / cycles
     print(f"expected change of energy_fj {expected:.3f} fJ")
-    assert abs(expected) > 0.1 * th22_typical.figures["energy_fj"]
+    assert abs(expected) > 0.1 * typical.figures["energy_fj"]
 
     # Plant the fault in a copy of the project
     copy = tmp_path / "project"
@@ -112,15 +126,15 @@ def test_shifted_window_is_caught(th22_typical, tmp_path):
     print(done.stdout, done.stderr)
     assert done.returncode == 0
     environment = {**os.environ, "PYTHONPATH": str(copy)}
-    done = subprocess.run([sys.executable, "-m", "umdril.cycle", "th22_x1", "--netlist", str(final_netlist()), "--corner", TYPICAL,
+    done = subprocess.run([sys.executable, "-m", "umdril.cycle", name, "--netlist", str(netlist), "--corner", TYPICAL,
                            "--folder", str(tmp_path / "run")], cwd=copy, env=environment, capture_output=True, text=True)
     print(done.stdout, done.stderr)
     assert done.returncode == 0
     shifted = figures_of(done.stdout)
-    change = shifted["energy_fj"] - th22_typical.figures["energy_fj"]
+    change = shifted["energy_fj"] - typical.figures["energy_fj"]
     print(f"energy_fj changed by {change:.3f} fJ; numpy_pct {shifted['numpy_pct']:.2f}")
     assert change == pytest.approx(expected, rel=1e-3, abs=1e-3)
-    assert shifted["energy0_fj"] == pytest.approx(th22_typical.figures["energy0_fj"], rel=1e-5)
+    assert shifted["energy0_fj"] == pytest.approx(typical.figures["energy0_fj"], rel=1e-5)
     assert shifted["numpy_pct"] > 10
 
 

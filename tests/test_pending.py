@@ -70,12 +70,13 @@ def configured_benches(config, root):
 def unmeasured(rows, benches, keys):
     """Return one message for each row whose figure no bench prints and no open item covers.
     A row of a bench that is listed as not built yet (plan:bench:NAME) is covered by that item, since signoff
-    takes no open item for a stretch row."""
+    takes no open item for a stretch row. A figure that a built bench does not print yet needs an open item of its
+    own row, named in full."""
     problems = []
     for name, figure in rows.items():
         bench, _, value = figure.partition(".")
         if bench in benches:
-            if value not in benches[bench]:
+            if value not in benches[bench] and f"{NAME}:spec:{name}" not in keys:
                 problems.append(f"{name}: bench {bench} does not print {value}")
         elif not covers(keys, NAME, "spec", name) and f"plan:bench:{bench}" not in keys:
             problems.append(f"{name}: no [[bench]] {bench} and no open item {NAME}:spec:{name} or plan:bench:{bench}")
@@ -163,6 +164,18 @@ def test_bench_must_print_figure():
         assert len(problems) == 1
         assert "does not print" in problems[0]
     assert unmeasured(rows, {"tables": {"t2_failed", "t3_failed"}}, {}) == []
+
+
+def test_open_row_covers_a_figure_not_printed_yet():
+    rows = {"table2": "tables.t2_failed", "table3": "tables.t3_failed"}
+
+    # each row open in turn, so the other must be printed
+    for open_row, other in (("table3", "t2_failed"), ("table2", "t3_failed")):
+        keys = {f"umdril:spec:{open_row}": "this figure needs a cell not built yet"}
+        assert unmeasured(rows, {"tables": {other}}, keys) == []
+        problems = unmeasured(rows, {"tables": set()}, keys)
+        print(f"open {open_row}: {problems}")
+        assert len(problems) == 1 and "does not print" in problems[0]
 
 
 def test_figures_list_in_bench_source(tmp_path):

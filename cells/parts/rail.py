@@ -62,6 +62,57 @@ STATETABLE_ROWS = [
 ]
 
 
+# The datasheet rows of one rail that a cycle bench must show on each rail: the rail's table, the all-one
+# spacer row (D rises while Q holds 0 with KO low) and a value captured in each kind of sleep
+def rows(data, node, output):
+    """The rail's datasheet rows on one data input, inner node and output, for the cycle bench."""
+    zero, one, awake = {"S0": 1, "NSL": 1}, {"S0": 0, "NSL": 0}, {"S0": 0, "NSL": 1}
+    return [
+        ("all-zero spacer, taking D", zero | {"KO": 1}, (output,)),
+        ("all-one spacer, taking D", one | {"KO": 1}, (output,)),
+        ("a 1 captured during an all-zero sleep, released", awake | {"KO": 1, data: 1}, (output,), zero | {"KO": 1, data: 1}),
+        ("a 0 captured during an all-one sleep, released", awake | {"KO": 1, data: 0}, (output,), one | {"KO": 1, data: 0}),
+        ("holding a 1", awake | {"KO": 0, node: 1, data: 1}, (output,)),
+        ("holding a 0", awake | {"KO": 0, node: 0, data: 0}, (output,)),
+        ("all-one spacer row, holding a 0 while D is 1", awake | {"KO": 0, node: 0, data: 1}, (output,)),
+        ("holding a 1 while D is 0", awake | {"KO": 0, node: 1, data: 0}, (output,)),
+        ("all-zero sleep with KO low", zero | {"KO": 0}, (output,)),
+        ("all-one sleep with KO low", one | {"KO": 0}, (output,)),
+    ]
+
+
+# A dual-rail bit on two rails: its pins, function and statetables
+BIT_INPUTS = ["D0", "D1", "KO", "NKO", "S0", "NSL"]
+BIT_COMPLEMENTS = {"NKO": "KO"}
+
+
+def bit_statetables():
+    return [statetable("D0", "IQ0"), statetable("D1", "IQ1")]
+
+
+def bit_function():
+    return {"Q0": output("IQ0"), "Q1": output("IQ1")}
+
+
+def cycle(pair=False):
+    """The cycle bench of a bit: DATA0 asserts D0 and DATA1 D1, the sleeps make each spacer and KO closes the
+    rails. With pair, two instances of a one-rail cell make the bit, D and Q of each mapped to a rail."""
+    bench = {
+        "data0": {"D0": 1, "D1": 0},
+        "data1": {"D0": 0, "D1": 1},
+        "spacers": {0: {"S0": 1, "NSL": 1}, 1: {"S0": 0, "NSL": 0}},
+        "awake": {"S0": 0, "NSL": 1},
+        "ko": "KO",
+        "rows": rows("D0", "IQ0", "Q0") + rows("D1", "IQ1", "Q1"),
+        # The sleeps load both rails' output stages, more than the kit's x1 buffer can drive at 96.6 ps in the slow corner
+        "drivers": {"S0": "sg13g2_buf_2", "NSL": "sg13g2_buf_2"},
+    }
+    if pair:
+        bench["pair"] = {"inputs": BIT_INPUTS, "outputs": bit_function(), "statetable": bit_statetables(),
+                         "complements": BIT_COMPLEMENTS, "instances": [{"D": "D0", "Q": "Q0"}, {"D": "D1", "Q": "Q1"}]}
+    return bench
+
+
 def devices(rail=""):
     """The rail's transistor list, with its own nets and device names suffixed by rail ('0', '1' or '')."""
     def net(name):
