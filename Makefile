@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 NUM_CORES ?= $(shell nproc)
 
-.PHONY: all install layouts extract liberty block block-mux2 size views update signoff test clean
+.PHONY: all install layouts extract liberty block block-mux2 size study views update signoff test clean
 
 # One step at a time, since each step runs its own workers
 .NOTPARALLEL:
@@ -38,6 +38,11 @@ liberty:
 # Steps not built yet
 size:
 	@echo "$@: not built yet" >&2; exit 1
+
+# Run the register rail study (doc/mtdreg.md) on the extracted registers and their Liberty
+study:
+	@echo "==> study"
+	$(PYTHON) -m umdril.rail_study --out $(BUILD)/study
 
 # Write Verilog views, with path delays from the typical Liberty
 views:
