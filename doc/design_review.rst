@@ -109,8 +109,12 @@ loads. Extracted wiring can only make the delays longer.
      - medium
      - Each phase lasts 2 ns, and the fight is reported on its own as
        ``fight_fj_per_ns``.
-     - Not built yet. The cycle benches of mtdreg_x1 and mtdreg2_x1 will
-       print it.
+     - The cycle benches ``mtdreg_x1_cycle`` and ``mtdreg2_x1_cycle``
+       print ``fight_fj_per_ns`` at every corner (79.5 fJ per ns in the
+       all-one sleep and 23.1 in the all-zero sleep for mtdreg2_x1 at the
+       typical corner), and ``test_fight_agrees_with_operating_point`` in
+       ``tests/test_register_cycle.py`` compares it with the DC current of
+       the same states within 5%.
    * - 9
      - With a 20 ps time step, ``.meas`` and the numpy integration differ by
        1.43% on a clean inverter, so the numpy rows fail with no fault.
@@ -125,9 +129,10 @@ loads. Extracted wiring can only make the delays longer.
      - medium
      - The stimulus has a quiet lead-in and tail with the window's edges in
        quiet time, and the fault drops a DATA phase and takes in the tail.
-     - The shifted_window fault, which fails ``th22_x1_numpy`` until the
-       register bench exists, and the window test in ``tests/test_cycle.py``,
-       which checks the change against the tail and first DATA phases.
+     - The shifted_window fault, which fails ``mtdreg2_x1_numpy``, and the
+       window test in ``tests/test_cycle.py``, which plants the fault in a
+       copy and checks the change of energy_fj of mtdreg2_x1 and th22_x1
+       against their tail and first DATA phases.
    * - 11
      - The DATA0 and DATA1 gap of a single-rail cell is zero by construction
        when the two values are two instances of one netlist swapping roles.
@@ -196,8 +201,14 @@ Section 1.2.
        phase after each kind of spacer. ``gap_pct`` is the largest
        difference between DATA0 and DATA1 over those phases and the whole
        cycle, divided by the mean cycle energy.
-     - Not built yet. The ``mtdreg_x1_gap`` and ``mtdreg2_x1_gap`` rows and
-       the gap sign test will cover it.
+     - The spec rows ``mtdreg_x1_gap`` and ``mtdreg2_x1_gap``, whose
+       benches take the largest difference over the cycle and each phase.
+       ``test_phase_gap_sees_unequal_rails`` in
+       ``tests/test_register_cycle.py`` puts 10 fF and 20 fF on the two Q
+       of mtdreg2_x1, in both orders. The cycle energies of DATA0 and
+       DATA1 stay within 1.2 fJ, while the DATA phase after the all-zero
+       spacer moves by 14.9 fJ against 14.4 fJ of C V², and the gap reports
+       it (9.6% and 10.4%).
    * - S3
      - The 150 ps delay row of spgen_x1 includes KO to KOR and NKOR, and
        that lag must exceed the rail's release time at max_capacitance. A

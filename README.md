@@ -79,6 +79,7 @@ You can also run the steps one at a time.
 | `make views` | writes build/verilog/ from models/, with path delays from the typical Liberty |
 | `make block` | places and routes the block from the views in build/ into build/block/ |
 | `make block-mux2` | routes the same block with sg13g2_mux2_1 in place of th22_x1 into build/block_mux2/, for comparison. It is not part of `make` |
+| `make study` | runs the register rail study of doc/mtdreg.md into build/study/ (about 2 minutes on 3 cores). It reads build/extracted/ and build/lib/, and is not part of `make` |
 | `make update` | draws, extracts, characterises, writes the views and copies them into cdl/, lef/, lib/ and verilog/ |
 | `make signoff` | runs `signoff run signoff/umdril.toml` |
 | `make clean` | removes build/ |
@@ -124,7 +125,7 @@ In the CI run of commit d290267 on 8 cores, characterisation of th22_x1, mtdreg_
 
 ## Cycle bench
 
-The cycle bench (`python3 -m umdril.cycle CELL`) measures a cell's truth-table rows, its delay and its energy per DATA-NULL cycle. signoff runs it as the bench CELL_cycle at both corners, on the extracted netlist. It runs a quiet lead-in phase, four DATA-NULL cycles (DATA0 and DATA1 after each kind of spacer) and a quiet tail. Each phase lasts 2 ns and the time step is at most 5 ps. DATA0 is the output event reached through input A (A switches last), and DATA1 the same event reached through the cell's last input. CYCLE in cells/CELL.py gives the order of the inputs.
+The cycle bench (`python3 -m umdril.cycle CELL`) measures a cell's truth-table rows, its delay and its energy per DATA-NULL cycle. signoff runs it as the bench CELL_cycle at every corner of the specification, on the extracted netlist. It runs a quiet lead-in phase, four DATA-NULL cycles (DATA0 and DATA1 after each kind of spacer) and a quiet tail. Each phase lasts 2 ns and the time step is at most 5 ps. DATA0 is the output event reached through input A (A switches last), and DATA1 the same event reached through the cell's last input. CYCLE in cells/CELL.py gives the order of the inputs.
 
 Each input is driven by the kit's sg13g2_buf_1 on a supply of its own, with a trim capacitor that is set inside the same ngspice run so that the mean of the rising and falling 20% to 80% transitions at the pin is 96.6 ps. A twin buffer with the same trim capacitor and no cell runs beside it, and its energy is taken off, so the energy added to the cell's is what its inputs draw. Every output carries 10 fF.
 
@@ -136,6 +137,40 @@ Each input is driven by the kit's sg13g2_buf_1 on a supply of its own, with a tr
 | energy0_fj, energy1_fj | the same for the DATA0 and DATA1 cycles |
 | gap_pct | the largest DATA0-DATA1 difference, over the whole cycle and over each DATA and spacer phase, over energy_fj |
 | numpy_pct | the difference between the `.meas` energy and a numpy integration of the saved supply currents, over a window found from the input crossings in the waveform |
+
+### Register benches
+
+mtdreg_x1_cycle and mtdreg2_x1_cycle drive a dual-rail bit: mtdreg2_x1 alone, or two mtdreg_x1 on the same S0, NSL, KO and NKO, one on each rail. DATA0 asserts D0 and DATA1 asserts D1. Each phase moves three inputs, at 0.1, 0.7 and 1.3 ns into the phase.
+
+| phase | 0.1 ns | 0.7 ns | 1.3 ns |
+|---|---|---|---|
+| DATA | D0 or D1 takes the DATA value while the sleep holds Q at the spacer | the sleep is released (S0 falls, or NSL rises) and Q shows the captured value | KO falls and NKO rises |
+| spacer | D goes to the next spacer while KO is 0 | the next sleep is asserted (NSL falls for all-one, S0 rises for all-zero) | KO rises and NKO falls |
+
+Spacers alternate as for every cell, so each rail captures a 1 during an all-zero sleep and a 0 during an all-one sleep, and meets the all-one-spacer row, in which D rises while Q holds 0 with KO at 0. rows_failed counts the rows of the rail's table (cells/parts/rail.py) that either rail misses or never shows, and every other settled state in which a Q misses its rail. The outputs of each settled interval are read as the next input leaves its rail (5% of the swing). S0 and NSL load both rails' output stages, so they are driven by sg13g2_buf_2, which still reaches 96.6 ps at the slow corner. The other pins keep sg13g2_buf_1.
+
+The register benches print one more figure, fight_fj_per_ns. While a sleep holds Q at the value opposite to D and KO is 1, the write path fights the keeper. The bench takes the mean supply power of the cell from 0.25 ns after D crosses 50% until the release leaves its rail, less the mean power of the same sleep with D agreeing (the quiet end of each spacer phase), and prints the larger of the two kinds of sleep. In fJ per ns it equals µW. The fight lasts about 0.6 ns in each DATA phase, so it is part of energy_fj.
+
+The figures below come from the command line on commit a9e1d16, at 10 fF on each Q. The kit's latch sg13g2_dlhq_1 runs on the same stimulus as a bit of two latches with GATE on KO (`python3 -m umdril.cycle sg13g2_dlhq_1 --netlist build/extracted/sg13g2_dlhq_1.spice --corner typ_1p20V_25C --folder build/runs/dlhq` after `signoff extract signoff/umdril.toml sg13g2_dlhq_1`). It has no sleep, so its Q follows D while KO is 1 and shows no spacer, and its delay is from D or GATE to Q where the registers' is from the sleeps to Q.
+
+| figure | mtdreg2_x1 | two mtdreg_x1 | two sg13g2_dlhq_1 | limit |
+|---|---|---|---|---|
+| rows_failed, every corner | 0 | 0 | 0 | 0 |
+| delay_ps, typical | 106.7 | 105.6 | 244.1 | at most 240 |
+| energy_fj, typical | 144.6 | 126.8 | 102.3 | |
+| gap_pct, typical | 0.72 | 1.08 | 1.00 | at most 2 |
+| numpy_pct, typical | 0.026 | 0.018 | 0.022 | at most 1 |
+| fight, typical, all-one (all-zero) sleep, fJ per ns | 79.5 (23.1) | 79.7 (23.5) | | |
+| delay_ps, slow (1.08 V, 125 C) | 155.3 | 152.1 | 371.4 | |
+| energy_fj, slow | 105.9 | 90.8 | 82.5 | |
+| fight, slow, all-one (all-zero) sleep | 38.3 (7.4) | 36.7 (10.7) | | |
+| delay_ps, fast (1.32 V, -40 C) | 75.6 | 74.9 | 164.5 | |
+| energy_fj, fast | 198.2 | 177.4 | 126.6 | |
+| fight, fast, all-one (all-zero) sleep | 149.3 (43.3) | 149.9 (43.4) | | |
+
+The fight is most of the difference from the kit's latch. At the typical corner it costs about (79.5 + 23.1) / 2 × 0.6 ≈ 31 fJ of each cycle, and at the fast corner about 58 fJ. mtdreg2_x1 draws 18 fJ more than two mtdreg_x1, because its 54-site layout carries longer wires, on S0 and NSL among others (13.4 and 15.2 fF of pin capacitance in the slow Liberty, against 9.7 and 10.8 fF for two mtdreg_x1). doc/mtdreg.md studies the rail's margins, the fight and retention.
+
+### Kit cells
 
 You can run a kit cell through the same bench by giving its function, for example `python3 -m umdril.cycle sg13g2_and2_1 --function X=A*B --cycle data0=B,A --cycle data1=A,B --netlist build/extracted/sg13g2_and2_1.spice --corner typ_1p20V_25C --folder build/runs/and2`. `signoff extract signoff/umdril.toml sg13g2_and2_1` writes that netlist.
 
