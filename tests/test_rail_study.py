@@ -239,3 +239,34 @@ def test_fight_at_the_operating_point_matches_a_transient(tmp_path):
         assert rail_study.fight_agrees(point["current_ua"], current)
         assert abs(current - point["current_ua"]) <= 0.05 * point["current_ua"]
     assert 0 < trips[0] < TYPICAL.vdd
+
+
+# The Liberty's release at the reference transition, with Q at its max_capacitance. The S0 release stores
+# too little between the 18.6 ps and 516 ps index points (doc/mtdreg.md), a listed miss in signoff/pending.
+S0_BETWEEN_POINTS = pytest.mark.xfail(strict=True, reason="listed miss test:release_s0_between_index_points")
+
+
+@pytest.mark.parametrize("cell,path,corner", [
+    pytest.param("mtdreg_x1", "set", "typ_1p20V_25C", marks=S0_BETWEEN_POINTS),
+    pytest.param("mtdreg_x1", "set", "slow_1p08V_125C", marks=S0_BETWEEN_POINTS),
+    pytest.param("mtdreg2_x1", "set", "typ_1p20V_25C", marks=S0_BETWEEN_POINTS),
+    pytest.param("mtdreg2_x1", "set", "slow_1p08V_125C", marks=S0_BETWEEN_POINTS),
+    ("mtdreg_x1", "reset", "typ_1p20V_25C"),
+    ("mtdreg2_x1", "reset", "slow_1p08V_125C"),
+])
+def test_release_stores_at_the_interpolated_liberty_value(cell, path, corner, tmp_path):
+    at = spice.corner(corner)
+    library = ROOT / "build" / "lib" / f"umdril_{corner}.lib"
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    for needed in (library, netlist):
+        if not needed.is_file():
+            pytest.fail(f"{needed} is missing: run `make` first")
+    where = f"{library.name} {cell}"
+    group = rail_study.liberty_cell(library, cell)
+    stated = rail_study.release_constraint(group, path, where)["interpolated_ps"]
+    load = min(rail_study.max_capacitance_ff(group, cell, where))
+    lanes = [rail_study.Lane(cell, rail, path, load) for rail in range(len(rail_study.CELLS[cell]))]
+    print(f"{cell} {path} path at {corner}: KO {stated:.1f} ps behind the release at 96.6 ps, {load:g} fF on Q")
+    stored = rail_study.release_step(lanes, [stated] * len(lanes), {cell: netlist}, at, tmp_path)
+    print(f"stored on each rail: {stored}")
+    assert all(stored)
