@@ -35,9 +35,10 @@ loads. Extracted wiring can only make the delays longer.
      - mtdreg_x1 and mtdreg2_x1 gate both write paths by KO and NKO.
        ``tests/test_rail_rows.py`` stores a 0 during an all-one sleep and a
        1 during an all-zero sleep on the extracted start sizing, with 30 fF
-       on Q, at both corners. The spec row ``release``
-       (``tables.release_failed``) and the rail study come with the tables
-       bench.
+       on Q, at every corner. The spec row ``release``
+       (``tables.release_failed``) passes at every corner with a 4-bit
+       stage's load, and doc/mtdreg.md gives the release time at 1 to
+       30 fF.
    * - 2
      - A fixed KOR lag of 10 ps loses a 1 captured during an all-zero sleep.
        The lag needed is about 110 ps at the typical corner, 200 ps at the
@@ -47,8 +48,10 @@ loads. Extracted wiring can only make the delays longer.
        characterised at max_capacitance on Q and stated in Liberty.
        spgen_x1 meets it with a 4-bit stage's load at every corner, and
        ``kor_lag`` only checks that KOR never leads.
-     - Not built yet. The spec row ``release`` and the arcs check of the
-       register Liberty will cover it.
+     - The register Liberty states the release at 30 fF on Q, and the spec
+       rows ``release`` and ``release_constraint`` check it with the tables
+       bench. The lag of spgen_x1 is not built yet (``kor_lag`` and
+       ``kor_margin`` are open).
    * - 3
      - A minimum-width start sizing of th22_x1 misses its delay cap, and a
        faster sizing costs more energy than the start, so the delay row and
@@ -152,8 +155,9 @@ loads. Extracted wiring can only make the delays longer.
        transistor list.
      - The figure-name test ``test_locked_figures_are_benched_or_open`` in
        ``tests/test_pending.py``, which reads the figures that
-       ``umdril/cycle.py`` lists. The cut_ko fault is not built yet, and
-       signoff's faults check will cover its target.
+       ``umdril/cycle.py`` and ``umdril/tables.py`` list. The cut_ko fault
+       fails ``spec:spacer_hold`` (2 rows at every corner) in signoff's
+       faults check.
 
 No case was left without a fix. The 12-device rail stays ratioed, so case 8 is
 measured rather than removed, and a 14-device form may follow as a separate
@@ -221,9 +225,9 @@ Section 1.2.
        ``tests/test_liberty.py`` reads it back).
        ``tests/test_rail_rows.py`` runs every row of the rail's table on
        the extracted start sizing of both register cells with 30 fF on
-       each Q at both corners. The
-       ``spgen_x1_delay``, ``register_load``, ``release`` and ``kor_lag``
-       rows come with the tables bench.
+       each Q at every corner. The tables bench prints the load as
+       ``register_load`` (30 fF) and runs ``release`` at it. The
+       ``spgen_x1_delay`` and ``kor_lag`` rows come with spgen_x1.
    * - S4
      - The rail calls KO = 0 with a sleep asserted illegal, yet spgen_x1
        creates exactly that state during the KOR lag at every sleep.
@@ -235,7 +239,8 @@ Section 1.2.
        signoff/umdril.toml, agrees with the extracted netlists in every
        state, the KO = 0 sleeps among them. The sleep arcs in that state
        are in the Liberty, and ``tests/test_rail_rows.py`` runs them on
-       both cells. The register cycle benches come next.
+       both cells. The register cycle benches visit both KO = 0 sleeps on
+       each rail in every run.
    * - S5
      - The outputs of spgen_x1 are unbalanced. With 10 fF on each output, a
        cycle that ends in an all-zero spacer charges NSL, NKOR, S0 and KOR
@@ -266,15 +271,22 @@ now meets.
        a release constraint characterised at 10 fF (about 110 ps where about
        300 ps is needed) would pass CI.
      - The tables bench checks the Liberty value itself at max_capacitance
-       on Q: each release stores at the stated value and is lost at 70% of
-       it, at each corner.
-     - Not built yet. The spec row ``release_constraint`` will cover it.
+       on Q: each release stores at the stated value and is lost with the
+       lead moved toward failure by 30% of its magnitude or 5 ps, whichever
+       is more, at each corner.
+     - The spec row ``release_constraint``, which passes at the typical and
+       slow corners at the transitions of the bench's drivers. It is open at
+       the fast corner, which has no Liberty yet. At 96.6 ps on both pins the
+       S0 constraint, interpolated between index points, stores too little
+       (doc/mtdreg.md, and the listed miss
+       ``test:release_s0_between_index_points``).
    * - T2
      - The release race has the least margin at the fast corner, which CI
        does not run.
-     - The KOR and NKOR lag exceeds the release time by at least 15% at the
-       typical and slow corners until the fast corner is characterised.
-     - Not built yet. The spec row ``kor_margin`` will cover it.
+     - The KOR and NKOR lag exceeds the release time by at least 15% at
+       every corner of the specification, the fast one among them.
+     - Not built yet. The spec row ``kor_margin`` stays open until spgen_x1
+       drives the tables bench.
    * - T3
      - NS0 alone does not balance spgen_x1 in a stage, because S1 drives no
        register pin while S0 drives eight.

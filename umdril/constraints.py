@@ -28,8 +28,8 @@ PUSH_OUT = 0.1
 GLITCH = 0.1
 
 # The tables bench checks a release as signoff checks a setup: the captured value must reach Q at the stated lead and
-# be lost SHORT of it (at 70% of a positive lead). The stated release puts the least lead that stores midway, in ratio,
-# between the two, about 20% inside each.
+# be lost with the lead moved toward failure by SHORT of its magnitude (at least 5 ps). The stated release puts the
+# least lead that stores midway, in ratio, between the two, about 20% inside each.
 SHORT = 0.3
 
 # Largest share of the swing by which an output may end away from its level

@@ -8,7 +8,7 @@ Each cell sits in the kit's 3.78 um row, abuts the kit's own cells and has the s
 
 | cell | function | inputs | outputs | status |
 |---|---|---|---|---|
-| th22_x1 | C-element, Y rises when A and B are 1 and falls when both are 0 | A B | Y | drawn and characterised at both corners. Its gap row, its site count, its sizing rows and the routed block are open (signoff/pending) |
+| th22_x1 | C-element, Y rises when A and B are 1 and falls when both are 0 | A B | Y | drawn and characterised at the typical and slow corners, in the routed block. Its cycle bench passes at every corner. Its sizing row is open (signoff/pending) |
 | th22_x2 | th22_x1 with twice the output drive | A B | Y | not built yet |
 | th22r_x1 | th22_x1 with an active-high reset to 0 | A B RST | Y | not built yet |
 | th22n_x1 | inverting C-element, makes ko from a completion tree | A B | YN | not built yet |
@@ -16,8 +16,8 @@ Each cell sits in the kit's 3.78 um row, abuts the kit's own cells and has the s
 | th12s_x1 | TH12 (A + B) with sleep to 0 | A B S | Y | not built yet |
 | th23s_x1 | TH23 (AB + AC + BC) with sleep to 0 | A B C S | Y | not built yet |
 | th33s_x1 | TH33 (ABC) with sleep to 0 | A B C S | Y | not built yet |
-| mtdreg_x1 | sleepable register rail with ko gating | D KO NKO S0 NSL | Q | drawn and characterised at both corners, in the routed block. Its cycle bench rows are open (signoff/pending) |
-| mtdreg2_x1 | dual-rail register bit made of two mirrored rails | D0 D1 KO NKO S0 NSL | Q0 Q1 | drawn and characterised at both corners, in the routed block. Its cycle bench rows and its device count are open (signoff/pending) |
+| mtdreg_x1 | sleepable register rail with ko gating | D KO NKO S0 NSL | Q | drawn and characterised at the typical and slow corners, in the routed block. Its cycle bench passes at every corner. Its sizing row is open (signoff/pending) |
+| mtdreg2_x1 | dual-rail register bit made of two mirrored rails | D0 D1 KO NKO S0 NSL | Q0 Q1 | drawn and characterised at the typical and slow corners, in the routed block. Its cycle and tables benches pass at every corner. Its area, its device count and its sizing row are open (signoff/pending) |
 | spgen_x1 | spacer generator that remembers the previous spacer | KO RST | S0 NS0 S1 NSL KOR NKOR | not built yet |
 
 th22_x1 is 11 sites wide (5.28 um by 3.78 um, 19.96 um2, as `signoff run` reports it), against 9.07 um2 for the kit's sg13g2_and2_1. Its set and reset stacks are twice the kit's x1 widths and take two fingers each, with the inputs in opposite order in the two fingers, so that A and B each sit once next to the output node. Its keeper is split into one series branch per input. The cell holds 18 drawn transistors for its 14 devices. It is wired in poly and Metal1 only, as the kit's cells are, and doc/cell_template.md describes the template and its wiring rule.
@@ -45,6 +45,7 @@ While S is 1, the output of a gate with the s suffix is 0. These gates have no h
 | lef/ | abstracts for place and route (committed) |
 | verilog/ | functional models of the cells with path delays (committed) |
 | lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C (committed) |
+| doc/ | the cell template guide, the register rail study (mtdreg.md) and the design review findings |
 | doc/datasheets/ | one-page datasheets, once characterisation is built |
 | build/ | everything the flow builds, including layouts, extracted netlists and sign-off reports |
 | rules/sg13g2.toml | the kit's design rules that the generator draws from |
@@ -88,7 +89,7 @@ You can also run the steps one at a time.
 
 ## Characterisation
 
-`make liberty` characterises each cell from build/extracted/CELL.spice, the netlist that `signoff extract` writes and that signoff simulates again. The tables of each cell and corner come from one ngspice process with one thread, and each search of a cell's constraints is a job of its own. As many jobs run at once as `nproc` allows, the tables first. The arcs, the states that lead to them and the side states all come from the cell's function in cells/CELL.py, so no cell needs code of its own.
+`make liberty` characterises each cell from build/extracted/CELL.spice, the netlist that `signoff extract` writes and that signoff simulates again, at each corner to which signoff/umdril.toml gives a `lib`: typ_1p20V_25C and slow_1p08V_125C. The specification also names fast_1p32V_m40C, at which the benches run but no Liberty is written yet. A trial characterisation at that corner stopped at th22_x1, whose Y settled at 1.32 V instead of 0 in the state A = 0, B = 1 (signoff/pending, plan:part:fast_corner). The tables of each cell and corner come from one ngspice process with one thread, and each search of a cell's constraints is a job of its own. As many jobs run at once as `nproc` allows, the tables first. The arcs, the states that lead to them and the side states all come from the cell's function in cells/CELL.py, so no cell needs code of its own.
 
 A cell's TEMPLATE names how it is characterised. A gate (the default, th22_x1) runs one transient for each input transition of the index, with a copy of the cell for every related pin and every load, each on its own supply. A register (mtdreg_x1 and mtdreg2_x1) has many more states, so it runs lean. For each related pin and transition, one transient walks the edges that move an output, with a copy at every load, and another walks the edges that move none, at the lightest load only. States that differ only in inputs and nodes that cannot reach any output of the related pin share one edge, so D0 of mtdreg2_x1 is walked from the states of its own rail. th22_x1 keeps the gate template, so its tables stay as they were first characterised.
 
@@ -115,7 +116,7 @@ A register's CONSTRAINTS list its constraint tables. Each is found by bisection 
 | release of S0 | `non_seq_setup_falling` on KO, fall constraint | max_capacitance | a 1 captured during an all-zero sleep reaches Q, divided by √0.7 |
 | release of NSL | `non_seq_setup_rising` on NKO, rise constraint | max_capacitance | a 0 captured during an all-one sleep reaches Q, divided by √0.7 |
 
-Setup and hold follow the way that signoff's arcs check judges them: the cell must work at the stated value and be disturbed 30% short of it, at the lightest load of the delay tables. The releases are not simulated by signoff, and the tables bench checks them instead: the captured value must reach Q at the stated lead and be lost at 70% of it. Dividing the least lead that stores by √0.7 (about 1.2) puts it midway, in ratio, between the two. A negative lead, where a slow KO lets S0 or NSL move after KO's 50% point, is divided by √1.3, so that 30% past it loses the value. Each value must lie between the two ends of its bracket, or the step stops.
+Setup and hold follow the way that signoff's arcs check judges them: the cell must work at the stated value and be disturbed 30% short of it, at the lightest load of the delay tables. The releases are not simulated by signoff, and the tables bench checks them instead: the captured value must reach Q at the stated lead, and must be lost with the lead moved toward failure by 30% of its magnitude or 5 ps, whichever is more. Dividing a positive least lead that stores by √0.7 (about 1.2) puts it midway, in ratio, between the stated value and 70% of it. A negative lead, where a slow KO lets S0 or NSL move after KO's 50% point, is divided by √1.3, so that 30% past it loses the value. Each value must lie between the two ends of its bracket, or the step stops.
 
 Before a value is taken, every output is checked to have settled within 5% of the rail that the function gives, at the end of every event. An output that has not settled, an ngspice error, or a measure that does not trigger stops the step, and no Liberty file is written. The Verilog views take their path delays from the typical Liberty at 96.6 ps and 10 fF, and a register's `$setuphold` of D against the falling KO from its setup and hold tables at 96.6 ps on both pins.
 
@@ -184,6 +185,27 @@ The th22_x1 figures below come from `signoff run` in the CI run of commit 29bba7
 | numpy_pct | 0.012 | at most 1 | 0.003 |
 
 At the slow corner (1.08 V, 125 C) the same run gives 208.5 ps, 25.34 fJ, a gap of 0.34% and numpy_pct 0.013. Before its stacks were balanced, th22_x1 had B next to the output node in both fingers of each stack, and its gap was 9.31% at the typical corner (CI run of commit 6b865a9). In that run the rising edges of sg13g2_buf_1 reach the pins at 103 to 117 ps and the falling edges at 79 to 86 ps, so delay_ps reads up to 8% above the Liberty table at a straight 96.6 ps ramp (141.1 ps against 130.8 ps for B rising, in tests/test_bench_liberty.py).
+
+## Tables bench
+
+The tables bench (`python3 -m umdril.tables`, run by signoff as `tables` at every corner) drives mtdreg2_x1 the way a pipeline stage does and reproduces Tables 2 and 4 of Side-Channel-Proof Circuit Design for Hardware Security (Sections 1.1 and 1.2). Four mtdreg2_x1 share S0, NSL, KO and NKO, the load of a 4-bit stage, and the first of them is judged. Each control is driven by sg13g2_buf_4 and each D by sg13g2_buf_1 from ideal sources, and every Q carries the max_capacitance that the typical Liberty states for Q (30 fF). Each of the four cycles asserts a sleep and raises KO 300 ps later, brings DATA in while the sleep holds Q, releases the sleep with KO falling 300 ps later, and moves D to the next spacer with KO at 0. Outputs are judged 1 ns after the edge that last moved them.
+
+| figure | meaning |
+|---|---|
+| t2_failed | rows of Table 2 (s0, s1, nsl against the outputs) not reproduced |
+| t4_failed | rows of Table 4 (ko, s0, s1 against the outputs) not reproduced |
+| spacer_hold_failed | rails whose Q leaves 10% of VSS when D rises to the all-one spacer with KO at 0 |
+| release_failed | values captured during a sleep (a 1 in an all-zero sleep, a 0 in an all-one sleep, on each rail) that do not reach Q after the release |
+| glitch_pct | the largest excursion of a held Q, in % of the supply |
+| hold_droop_pct | the droop of a held Q over 10 us with D at the opposite spacer |
+| q_max_capacitance_ff | the max_capacitance of Q in the typical Liberty, the load used above |
+| constraint_failed | releases that do not store when KO (or NKO) follows the sleep by the Liberty's release constraint of that corner, or still store with the lead moved toward failure by 30% of its magnitude or 5 ps, whichever is more. The constraint is interpolated at the transitions that the drivers give at the pins, and KO and NKO are timed from the drivers' measured delays to within 0.5 ps |
+
+A corner with no Liberty file has no release constraint, so the bench prints every figure but constraint_failed there and says why, and signoff fails that row. The fast corner has no Liberty yet, so the row stands in signoff/pending.
+
+In `signoff run` on the tree committed as 2d3c04e, every row of Tables 2 and 4, the all-one-spacer row and every release passed at all three corners. glitch_pct was 1.90% (typical), 1.76% (slow) and 2.10% (fast), hold_droop_pct at most 0.009%, and constraint_failed 0 at the typical and slow corners. There the constraint was looked up at 52 to 113 ps on S0 and NSL and 28 to 57 ps on KO and NKO, and stated -75.5 ps (S0) and 83.2 ps (NSL) at the typical corner. doc/mtdreg.md shows that at 96.6 ps on both pins the S0 constraint, interpolated between the 18.6 ps and 516 ps index points, loses a 1 captured during an all-zero sleep, so take the S0 lead from that study until the constraint index is refined. tests/test_tables.py runs the bench on the schematic netlist, where every row passes and constraint_failed is 4 of 4, because the extracted wiring of mtdreg2_x1 (X0 coupled to S0, NSL and Q0) shortens the lead that it needs.
+
+Rows that need spgen_x1 (t3_failed, kor_lag_ps, kor_margin_pct) are not printed yet and stand in signoff/pending.
 
 ## Routed block
 
