@@ -166,9 +166,9 @@ cell.
 Second review
 -------------
 
-A second pass over the design found five more cases. All of them concern
-parts that are not built yet, so each stands in ``signoff/pending`` under a
-``review:`` key until its part exists. The release order that they protect is
+A second pass over the design found five more cases. Each concerned a part
+that was not built yet and stood in ``signoff/pending`` under a ``review:``
+key until its part existed. S5 still does. The release order that they protect is
 the one of Side-Channel-Proof Circuit Design for Hardware Security,
 Section 1.2.
 

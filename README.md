@@ -89,7 +89,7 @@ You can also run the steps one at a time.
 
 ## Characterisation
 
-`make liberty` characterises each cell from build/extracted/CELL.spice, the netlist that `signoff extract` writes and that signoff simulates again, at each corner to which signoff/umdril.toml gives a `lib`: typ_1p20V_25C and slow_1p08V_125C. The specification also names fast_1p32V_m40C, at which the benches run but no Liberty is written yet. A trial characterisation at that corner stopped at th22_x1, whose Y settled at 1.32 V instead of 0 in the state A = 0, B = 1 (signoff/pending, plan:part:fast_corner). The tables of each cell and corner come from one ngspice process with one thread, and each search of a cell's constraints is a job of its own. As many jobs run at once as `nproc` allows, the tables first. The arcs, the states that lead to them and the side states all come from the cell's function in cells/CELL.py, so no cell needs code of its own.
+`make liberty` characterises each cell from build/extracted/CELL.spice, the netlist that `signoff extract` writes and that signoff simulates again, at each corner to which signoff/umdril.toml gives a `lib`: typ_1p20V_25C and slow_1p08V_125C. The specification also names fast_1p32V_m40C, at which the benches run but no Liberty is written yet. A trial characterisation at that corner stopped at the leakage operating point of th22_x1 in the hold state A = 0, B = 1, where Y settled at 1.32 V instead of the held 0, so the operating point found the other stable state (signoff/pending, plan:part:fast_corner). The tables of each cell and corner come from one ngspice process with one thread, and each search of a cell's constraints is a job of its own. As many jobs run at once as `nproc` allows, the tables first. The arcs, the states that lead to them and the side states all come from the cell's function in cells/CELL.py, so no cell needs code of its own.
 
 A cell's TEMPLATE names how it is characterised. A gate (the default, th22_x1) runs one transient for each input transition of the index, with a copy of the cell for every related pin and every load, each on its own supply. A register (mtdreg_x1 and mtdreg2_x1) has many more states, so it runs lean. For each related pin and transition, one transient walks the edges that move an output, with a copy at every load, and another walks the edges that move none, at the lightest load only. States that differ only in inputs and nodes that cannot reach any output of the related pin share one edge, so D0 of mtdreg2_x1 is walked from the states of its own rail. th22_x1 keeps the gate template, so its tables stay as they were first characterised.
 
