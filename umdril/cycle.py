@@ -408,7 +408,13 @@ def subcircuit(netlist, names):
 
 def connect(bench, ports, where):
     """The bench's node for each port of the cell, in port order."""
-    pins = {pin.lower(): pin for pin in bench.inputs + bench.outputs}
+    return port_nodes(bench.inputs + bench.outputs, ports, where, node, f"{bench.name}'s function")
+
+
+def port_nodes(pins, ports, where, node_of, owner):
+    """The node of each port of a subcircuit, in port order: the bench's supplies, and node_of(pin) for each pin.
+    A port that is neither, or a pin or supply with no port, fails."""
+    known = {pin.lower(): pin for pin in pins}
     nodes, seen = [], set()
     for port in ports:
         key = port.lower()
@@ -416,12 +422,12 @@ def connect(bench, ports, where):
             nodes.append("vdd_cell")
         elif key == "vss":
             nodes.append("0")
-        elif key in pins:
-            nodes.append(node(pins[key]))
+        elif key in known:
+            nodes.append(node_of(known[key]))
         else:
-            raise UmdrilError(f"{where}: port {port} is neither a supply nor a pin of {bench.name}'s function")
+            raise UmdrilError(f"{where}: port {port} is neither a supply nor a pin of {owner}")
         seen.add(key)
-    missing = [pin for key, pin in pins.items() if key not in seen] + [name for name in ("VDD", "VSS") if name.lower() not in seen]
+    missing = [pin for key, pin in known.items() if key not in seen] + [name for name in ("VDD", "VSS") if name.lower() not in seen]
     if missing:
         raise UmdrilError(f"{where}: the subcircuit has no port {', '.join(missing)}")
     return nodes

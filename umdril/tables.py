@@ -253,25 +253,9 @@ def runnable(netlist, folder):
 
 
 def connect(ports, instance, where):
-    """Nodes of one instance, in the subcircuit's port order."""
-    known = {pin.lower(): pin for pin in CONTROLS + DATA + tuple(RAIL_OF)}
-    nodes, seen = [], set()
-    for port in ports:
-        key = port.lower()
-        if key == "vdd":
-            nodes.append("vdd_cell")
-        elif key == "vss":
-            nodes.append("0")
-        elif key in known:
-            pin = known[key]
-            nodes.append(node(pin) if pin in CONTROLS else node(pin, instance))
-        else:
-            raise UmdrilError(f"{where}: port {port} is neither a supply nor a pin of {CELL}")
-        seen.add(key)
-    missing = [pin for key, pin in known.items() if key not in seen] + [name for name in ("VDD", "VSS") if name.lower() not in seen]
-    if missing:
-        raise UmdrilError(f"{where}: the subcircuit has no port {', '.join(missing)}")
-    return nodes
+    """Nodes of one instance, in the subcircuit's port order: the controls shared, D and Q its own."""
+    return cycle.port_nodes(CONTROLS + DATA + tuple(RAIL_OF), ports, where,
+                            lambda pin: node(pin) if pin in CONTROLS else node(pin, instance), CELL)
 
 
 class Measures:
