@@ -294,3 +294,21 @@ def test_failed_measure_fails(tmp_path):
     assert re.search(r"measure delay_\d+_y failed", done.stderr)
     assert " = " not in done.stdout
     assert (tmp_path / "run" / "cycle.log").is_file()
+
+
+def test_signoff_environment(monkeypatch):
+    print("reading the variables that signoff sets for a command bench")
+    given = {"SIGNOFF_NETLIST": "cell.spice", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_DIR": "run", "SIGNOFF_VDD": "1.08",
+             "SIGNOFF_SEED": "7", "SIGNOFF_CORNER": "slow_1p08V_125C"}
+    for key, value in given.items():
+        monkeypatch.setenv(key, value)
+    found = spice.signoff_environment()
+    assert (found.netlist, found.vdd, found.seed, found.corner) == ("cell.spice", 1.08, 7, "slow_1p08V_125C")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08V")
+    with pytest.raises(UmdrilError, match="not a number"):
+        spice.signoff_environment()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    assert spice.signoff_environment().corner == ""
+    with pytest.raises(UmdrilError, match=r"\$SIGNOFF_CORNER"):
+        spice.signoff_environment(("NETLIST", "CORNER"))

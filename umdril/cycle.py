@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -998,16 +997,8 @@ def main(argv=None):
                 raise UmdrilError("outside signoff, give --netlist, --corner and --folder together")
             result = run(bench, arguments.netlist, arguments.folder, corner=arguments.corner)
         else:
-            environment = {key: os.environ.get(f"SIGNOFF_{key}", "") for key in ("NETLIST", "HEADER", "DIR", "VDD", "SEED", "CORNER")}
-            missing = [f"$SIGNOFF_{key}" for key in ("NETLIST", "HEADER", "DIR", "VDD") if not environment[key]]
-            if missing:
-                raise UmdrilError(f"not under signoff ({', '.join(missing)} unset): give --netlist, --corner and --folder")
-            try:
-                vdd = float(environment["VDD"])
-            except ValueError:
-                raise UmdrilError(f"$SIGNOFF_VDD is {environment['VDD']!r}, not a number") from None
-            seed = int(environment["SEED"]) if environment["SEED"].strip().isdigit() else 1
-            result = run(bench, environment["NETLIST"], environment["DIR"], header=environment["HEADER"], vdd=vdd, seed=seed)
+            given = spice.signoff_environment()
+            result = run(bench, given.netlist, given.folder, header=given.header, vdd=given.vdd, seed=given.seed)
         report(result, sys.stderr)
         print_figures(result.figures, names=bench.figures)
     except UmdrilError as error:

@@ -33,6 +33,32 @@ class Corner:
     temp: float
 
 
+@dataclass(frozen=True)
+class Signoff:
+    """What signoff gives a command bench in its environment."""
+    netlist: str
+    header: str
+    folder: str
+    vdd: float
+    seed: int
+    corner: str
+
+
+def signoff_environment(needed=("NETLIST", "HEADER", "DIR", "VDD")):
+    """The bench's netlist, header, run folder, supply, seed and corner from the $SIGNOFF_ variables. A needed one
+    that is unset, or a supply that is no number, fails."""
+    environment = {key: os.environ.get(f"SIGNOFF_{key}", "") for key in ("NETLIST", "HEADER", "DIR", "VDD", "SEED", "CORNER")}
+    missing = [f"$SIGNOFF_{key}" for key in needed if not environment[key]]
+    if missing:
+        raise UmdrilError(f"not under signoff ({', '.join(missing)} unset): give --netlist, --corner and --folder")
+    try:
+        vdd = float(environment["VDD"])
+    except ValueError:
+        raise UmdrilError(f"$SIGNOFF_VDD is {environment['VDD']!r}, not a number") from None
+    seed = int(environment["SEED"]) if environment["SEED"].strip().isdigit() else 1
+    return Signoff(environment["NETLIST"], environment["HEADER"], environment["DIR"], vdd, seed, environment["CORNER"])
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, MODELS).is_dir():

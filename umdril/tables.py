@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -846,17 +845,9 @@ def main(argv=None):
             result = run(arguments.netlist, arguments.folder, arguments.corner, libraries=arguments.libraries, limits=arguments.limits,
                          report=detail)
         else:
-            environment = {key: os.environ.get(f"SIGNOFF_{key}", "") for key in ("NETLIST", "HEADER", "DIR", "VDD", "SEED", "CORNER")}
-            missing = [f"$SIGNOFF_{key}" for key in ("NETLIST", "HEADER", "DIR", "VDD", "CORNER") if not environment[key]]
-            if missing:
-                raise UmdrilError(f"not under signoff ({', '.join(missing)} unset): give --netlist, --corner and --folder")
-            try:
-                vdd = float(environment["VDD"])
-            except ValueError:
-                raise UmdrilError(f"$SIGNOFF_VDD is {environment['VDD']!r}, not a number") from None
-            seed = int(environment["SEED"]) if environment["SEED"].strip().isdigit() else 1
-            result = run(environment["NETLIST"], environment["DIR"], environment["CORNER"], header=environment["HEADER"], vdd=vdd,
-                         seed=seed, libraries=arguments.libraries, report=detail)
+            given = spice.signoff_environment(("NETLIST", "HEADER", "DIR", "VDD", "CORNER"))
+            result = run(given.netlist, given.folder, given.corner, header=given.header, vdd=given.vdd, seed=given.seed,
+                         libraries=arguments.libraries, report=detail)
         print_figures(result.figures, unmeasured=result.unmeasured)
         for name, why in (result.unmeasured or {}).items():
             print(f"tables bench: {name} not measured, so signoff fails its row: {why}", file=sys.stderr)
