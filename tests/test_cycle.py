@@ -86,21 +86,13 @@ def test_load_energy_is_c_v_squared(th22_typical, tmp_path):
     assert abs(rise - expected) < 0.1 * expected
 
 
-@pytest.fixture(scope="module")
-def bit_typical(tmp_path_factory):
-    print("running the cycle bench on mtdreg2_x1 at the typical corner, 10 fF")
-    netlist = ROOT / "build" / "extracted" / "mtdreg2_x1.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing: run `make extract` first")
-    result = cycle.run(cycle.from_cell("mtdreg2_x1", ROOT / "cells"), netlist, tmp_path_factory.mktemp("bit"), corner=TYPICAL)
-    cycle.report(result, sys.stdout)
-    return netlist, result
-
-
 # The fault fails mtdreg2_x1_numpy in signoff; th22_x1 shows that the same shift is caught on a gate
 @pytest.mark.parametrize("name", ["mtdreg2_x1", "th22_x1"])
 def test_shifted_window_is_caught(name, th22_typical, bit_typical, tmp_path):
-    netlist, typical = bit_typical if name == "mtdreg2_x1" else (final_netlist(), th22_typical)
+    if name == "mtdreg2_x1":
+        netlist, typical = ROOT / "build" / "extracted" / "mtdreg2_x1.spice", bit_typical
+    else:
+        netlist, typical = final_netlist(), th22_typical
     patch = ROOT / "tests" / "faults" / "shifted_window.patch"
     assert patch.read_text().lower().startswith("deliberate test bug")
     if shutil.which("patch") is None:

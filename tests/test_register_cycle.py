@@ -33,14 +33,6 @@ def bit():
     return cycle.from_cell("mtdreg2_x1", ROOT / "cells")
 
 
-@pytest.fixture(scope="module")
-def bit_typical(bit, tmp_path_factory):
-    print("running mtdreg2_x1's cycle bench at the typical corner, 10 fF on each Q")
-    result = cycle.run(bit, extracted("mtdreg2_x1"), tmp_path_factory.mktemp("bit"), corner=TYPICAL)
-    cycle.report(result, sys.stdout)
-    return result
-
-
 def test_phases_follow_the_register_protocol(bit):
     print("planning mtdreg2_x1's four cycles")
     run_plan = cycle.plan(bit)

@@ -367,26 +367,20 @@ def side_by_side(jobs):
 
 @pytest.fixture(scope="module")
 def schematic_runs(tmp_path_factory):
+    # The first corner runs from the command line, the second as signoff runs it, from its variables. signoff's
+    # spec check runs the bench on the extracted netlist at every corner.
     folder = tmp_path_factory.mktemp("tables_schematic")
     print(f"\nrunning the tables bench on {SCHEMATIC.relative_to(ROOT)} at {', '.join(CORNERS)}")
-    jobs = [(corner, [sys.executable, "-m", "umdril.tables", "--netlist", str(SCHEMATIC), "--corner", corner, "--folder", str(folder / corner)],
-             dict(os.environ)) for corner in CORNERS]
-    return side_by_side(jobs)
-
-
-@pytest.fixture(scope="module")
-def extracted_runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("tables_extracted")
-    print(f"\nrunning the tables bench on {EXTRACTED.relative_to(ROOT)} at {', '.join(CORNERS)}, with signoff's variables")
-    jobs = []
-    for corner in CORNERS:
-        at = spice.corner(corner)
-        (folder / corner).mkdir()
-        header = folder / corner / "header.spice"
-        header.write_text(spice.header(at))
-        environment = dict(os.environ, SIGNOFF_NETLIST=str(EXTRACTED), SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(folder / corner),
-                           SIGNOFF_CORNER=corner, SIGNOFF_VDD=f"{at.vdd:g}", SIGNOFF_TEMP=f"{at.temp:g}", SIGNOFF_SEED="1")
-        jobs.append((corner, [sys.executable, "-m", "umdril.tables"], environment))
+    first, second = CORNERS
+    jobs = [(first, [sys.executable, "-m", "umdril.tables", "--netlist", str(SCHEMATIC), "--corner", first, "--folder", str(folder / first)],
+             dict(os.environ))]
+    at = spice.corner(second)
+    (folder / second).mkdir()
+    header = folder / second / "header.spice"
+    header.write_text(spice.header(at))
+    environment = dict(os.environ, SIGNOFF_NETLIST=str(SCHEMATIC), SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(folder / second),
+                       SIGNOFF_CORNER=second, SIGNOFF_VDD=f"{at.vdd:g}", SIGNOFF_TEMP=f"{at.temp:g}", SIGNOFF_SEED="1")
+    jobs.append((second, [sys.executable, "-m", "umdril.tables"], environment))
     return side_by_side(jobs)
 
 
@@ -401,13 +395,3 @@ def test_schematic_reproduces_every_row(schematic_runs, corner):
     assert all(figures[name] == 0 for name in ("t2_failed", "t4_failed", "spacer_hold_failed", "release_failed"))
     assert figures["glitch_pct"] < 10 and figures["hold_droop_pct"] < 10
     print(f"constraint_failed on the schematic at {corner}: {figures['constraint_failed']:g}")
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_extracted_prints_every_figure(extracted_runs, corner):
-    done, seconds = extracted_runs[corner]
-    print(f"{corner}: {seconds:.1f} s, exit {done.returncode}")
-    print(done.stderr[-3000:])
-    assert done.returncode == 0
-    figures = read_figures(done.stdout)
-    print("\n".join(f"{name} = {value:g}" for name, value in figures.items()))
