@@ -304,3 +304,19 @@ def test_signoff_environment(monkeypatch):
     assert spice.signoff_environment().corner == ""
     with pytest.raises(UmdrilError, match=r"\$SIGNOFF_CORNER"):
         spice.signoff_environment(("NETLIST", "CORNER"))
+
+
+def test_subcircuit_reader(tmp_path):
+    print("reading ports and bodies of made-up netlists")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* two cells\n.subckt one A B\n+ Y VDD VSS w=1\nR1 A Y 1k\n.ends\n.SUBCKT two A Y VDD VSS\nR1 A Y 1k\n.ENDS two\n")
+    found = spice.subcircuits(netlist)
+    assert found["one"].ports == ["A", "B", "Y", "VDD", "VSS"] and found["one"].body == ["R1 A Y 1k"]
+    assert found["two"].ports == ["A", "Y", "VDD", "VSS"]
+    assert cycle.subcircuit(netlist, ["nokit_cell", "two"]) == ("two", ["A", "Y", "VDD", "VSS"])
+    for text, message in ((".subckt one A Y\nR1 A Y 1k\n", "no .ends"), (".subckt\n.ends\n", "no name")):
+        netlist.write_text(text)
+        with pytest.raises(UmdrilError, match=message):
+            spice.subcircuits(netlist)
+    with pytest.raises(UmdrilError, match="no such netlist"):
+        spice.subcircuits(tmp_path / "none.spice")

@@ -379,30 +379,16 @@ def pwl(run_plan, function, pin, vdd_text):
 
 def subcircuit(netlist, names):
     """(name, ports) of the subcircuit in netlist to test: the first of names defined there, else the only one."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise UmdrilError(f"{path}: no such netlist")
-    found, current = {}, None
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("+") and current is not None:
-            found[current].extend(line[1:].split())
-            continue
-        current = None
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            if len(words) < 2:
-                raise UmdrilError(f"{path}: a .subckt line with no name")
-            current = words[1].lower()
-            found[current] = words[2:]
+    found = spice.subcircuits(netlist)
     if not found:
-        raise UmdrilError(f"{path}: no .subckt in the netlist")
+        raise UmdrilError(f"{netlist}: no .subckt in the netlist")
     for name in names:
         if name.lower() in found:
-            return name.lower(), [port for port in found[name.lower()] if "=" not in port]
+            return name.lower(), found[name.lower()].ports
     if len(found) == 1:
-        name, ports = next(iter(found.items()))
-        return name, [port for port in ports if "=" not in port]
-    raise UmdrilError(f"{path}: none of {', '.join(names)} among its subcircuits {', '.join(sorted(found))}")
+        name, only = next(iter(found.items()))
+        return name, only.ports
+    raise UmdrilError(f"{netlist}: none of {', '.join(names)} among its subcircuits {', '.join(sorted(found))}")
 
 
 def connect(bench, ports, where):

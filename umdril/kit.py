@@ -2,22 +2,18 @@
 
 from . import UmdrilError, cycle, logic
 
+def latch_rows(data, node, output):
+    """The latch's datasheet rows on one rail, for the cycle bench."""
+    return [
+        ("transparent, passing a 1", {"KO": 1, data: 1}, (output,)),
+        ("transparent, passing a 0", {"KO": 1, data: 0}, (output,)),
+        ("holding a 1 while D is 0", {"KO": 0, node: 1, data: 0}, (output,)),
+        ("holding a 0 while D is 1", {"KO": 0, node: 0, data: 1}, (output,)),
+    ]
+
+
 # The kit's latch as a dual-rail bit: one sg13g2_dlhq_1 on each rail, GATE on KO. It has no sleep, so it
 # passes D to Q while KO is 1 and holds while KO is 0, and S0, NSL and NKO drive nothing.
-LATCH_ROWS = [
-    ("transparent, passing a 1", {"KO": 1, "{d}": 1}, ("{q}",)),
-    ("transparent, passing a 0", {"KO": 1, "{d}": 0}, ("{q}",)),
-    ("holding a 1 while D is 0", {"KO": 0, "{node}": 1, "{d}": 0}, ("{q}",)),
-    ("holding a 0 while D is 1", {"KO": 0, "{node}": 0, "{d}": 1}, ("{q}",)),
-]
-
-
-def latch_rows(data, node, output):
-    names = {"{d}": data, "{node}": node, "{q}": output}
-    return [(label, {names.get(pin, pin): level for pin, level in levels.items()}, tuple(names[pin] for pin in outputs))
-            for label, levels, outputs in LATCH_ROWS]
-
-
 def latch_pair():
     """Two sg13g2_dlhq_1 on the register benches' pins, as the bit that the register cells replace."""
     inputs = ["D0", "D1", "KO", "NKO", "S0", "NSL"]

@@ -202,33 +202,11 @@ def bisect(passes, low, high, resolution, name="bisection"):
 
 def subcircuit(path, cell):
     """(ports, body lines, net names in lower case) of the cell's subcircuit in an extracted netlist."""
-    path = Path(path)
-    if not path.is_file():
-        raise UmdrilError(f"{path}: no such netlist")
-    lines = path.read_text(errors="replace").splitlines()
-    start = None
-    for number, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            start = number
-            break
-    if start is None:
+    found = spice.subcircuits(path).get(cell.lower())
+    if found is None:
         raise UmdrilError(f"{path}: no .subckt {cell}")
-    ports = lines[start].split()[2:]
-    number = start + 1
-    while number < len(lines) and lines[number].startswith("+"):
-        ports += lines[number][1:].split()
-        number += 1
-    body = []
-    for line in lines[number:]:
-        words = line.split()
-        if words and words[0].lower() == ".ends":
-            break
-        body.append(line)
-    else:
-        raise UmdrilError(f"{path}: .subckt {cell} has no .ends")
-    nets = {word.lower() for line in body if not line.lstrip().startswith("*") for word in line.split()[1:] if "=" not in word}
-    return [port for port in ports if "=" not in port], body, nets
+    nets = {word.lower() for line in found.body if not line.lstrip().startswith("*") for word in line.split()[1:] if "=" not in word}
+    return found.ports, found.body, nets
 
 
 def probe(path, cell):

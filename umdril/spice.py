@@ -59,6 +59,42 @@ def signoff_environment(needed=("NETLIST", "HEADER", "DIR", "VDD")):
     return Signoff(environment["NETLIST"], environment["HEADER"], environment["DIR"], vdd, seed, environment["CORNER"])
 
 
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    ports: list
+    body: list
+
+
+def subcircuits(path):
+    """{name in lower case: Subcircuit} of every .subckt in a netlist, with continued port lines joined and the
+    parameters left out of the ports. A missing file, a nameless .subckt or one with no .ends fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise UmdrilError(f"{path}: no such netlist")
+    lines = path.read_text(errors="replace").splitlines()
+    found, number = {}, 0
+    while number < len(lines):
+        words = lines[number].split()
+        number += 1
+        if not words or words[0].lower() != ".subckt":
+            continue
+        if len(words) < 2:
+            raise UmdrilError(f"{path}: a .subckt line with no name")
+        name, ports = words[1], words[2:]
+        while number < len(lines) and lines[number].startswith("+"):
+            ports += lines[number][1:].split()
+            number += 1
+        body = []
+        while number < len(lines) and (not lines[number].split() or lines[number].split()[0].lower() != ".ends"):
+            body.append(lines[number])
+            number += 1
+        if number == len(lines):
+            raise UmdrilError(f"{path}: .subckt {name} has no .ends")
+        found[name.lower()] = Subcircuit(name, [port for port in ports if "=" not in port], body)
+    return found
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, MODELS).is_dir():
