@@ -4,13 +4,13 @@ PYTHON ?= python3
 BUILD := build
 NUM_CORES ?= $(shell nproc)
 
-.PHONY: all install layouts extract liberty block block-mux2 size study views update signoff test clean
+.PHONY: all install layouts pin-access extract liberty block block-mux2 size study views update signoff test clean
 
 # One step at a time, since each step runs its own workers
 .NOTPARALLEL:
 
 # Build the library from the committed sizing
-all: install layouts extract liberty views block
+all: install layouts pin-access extract liberty views block
 
 # Install the Python packages that the flow and tests import
 # The flow runs from this folder as python3 -m umdril, so the package itself is not installed.
@@ -23,6 +23,12 @@ install:
 layouts:
 	@echo "==> layouts"
 	$(PYTHON) -m umdril layouts --out $(BUILD)
+
+# Place each row cell alone at every offset of the site against the router's tracks, in every
+# orientation, and run OpenROAD's pin access on it
+pin-access: layouts
+	@echo "==> pin access"
+	$(PYTHON) -m umdril.pin_access $(patsubst cells/%.py,$(BUILD)/lef/%.lef,$(wildcard cells/*.py)) --out $(BUILD)/pin_access
 
 # Extract final and start sizing
 extract: layouts

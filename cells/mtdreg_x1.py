@@ -41,16 +41,19 @@ COLUMNS = [
 
 # Metal1 paths on the template's tracks. The sleep and KO/NKO wires take their nets from the rail's devices
 # in columns c0, c2, c9 and c10, so the drawing follows the transistor list.
+# NKO runs on over r11, so that its pin is longer than KO's. Over the same span the two pins often left the
+# router one Metal2 column for both, and OpenROAD found no access pattern at 64 of 112 placements. To free r11
+# on the gate tracks, X joins r9 and r11 on T2 and P1 only and nw passes r9 on T1.
 WIRES = {
     rail.gate("MN_S0"): [["c0.G1", "c1.G1"]],
     rail.gate("MN_NSL"): [["c2.G1", "r4.G1", "r4.G2", "c5.G2"]],
     "D": [["c6.G2", "c7.G2"]],
     rail.gate("MN_KO"): [["c9.G1", "c10.G1"]],
-    rail.gate("MP_NKO"): [["c9.G2", "c10.G2"]],
+    rail.gate("MP_NKO"): [["c9.G2", "r11.G2"]],
     "Q": [["r1.T1", "c1.T1", "c1.T2", "c2.T2", "c2.T1", "r4.T1"], ["r2.T2", "r2.G2", "c2.G2", "c2.P1", "c8.P1", "c8.G2"]],
-    "X": [["c4.G1", "r9.G1", "r9.P1", "r11.P1", "r11.T1", "r9.T1"]],
+    "X": [["c4.G1", "r9.G1", "r9.P1", "r11.P1"], ["r11.T2", "r9.T2", "r9.G1"]],
     "no": [["r3.T2", "r5.T2"]],
-    "nw": [["r7.T2", "r10.T2"]],
+    "nw": [["r7.T2", "c8.T2", "c8.T1", "r10.T1"]],
     "po": [["r1.P1", "r2.P1", "r2.P2", "r4.P2"]],
     "pw": [["r7.P3", "c7.P3", "c7.P2", "r10.P2"]],
     "VSS": [["r0.T1", "r0.VSS"], ["r2.T1", "r2.VSS"], ["r6.T1", "r6.VSS"], ["r8.T1", "r8.VSS"]],

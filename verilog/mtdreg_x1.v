@@ -31,7 +31,7 @@ module mtdreg_x1 (D, KO, NKO, S0, NSL, Q);
   assign Q = S0 ? 1'b0 : (!NSL ? 1'b1 : state);
 
   specify
-    (D => Q) = (0.155, 0.179);
+    (D => Q) = (0.155, 0.178);
     (KO => Q) = (0.145, 0.166);
     (NSL => Q) = (0.076, 0.097);
     (S0 => Q) = (0.104, 0.070);

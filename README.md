@@ -67,7 +67,7 @@ make
 make test
 ```
 
-`make` installs the Python packages that the flow and the tests import (klayout, numpy and pytest) into the Python that the Makefile uses, then draws every cell from the committed sizing, extracts the layouts, characterises them, writes the Verilog views and places and routes the block. The drawn layouts go to build/gds/, the netlists to build/cdl/, the abstracts to build/lef/, the extracted netlists to build/extracted/, the Liberty files to build/lib/, the Verilog views to build/verilog/ and the routed block to build/block/. The start sizing is drawn beside the final one under build/start/. `make test` does the same, then runs pytest and `signoff run signoff/umdril.toml`. It fails when either of them fails. `.ci/run` runs `make test` from an empty home folder and prints signoff/pending at the end. Both commands need the tools listed under Tools you need, with `PDK_ROOT` set to the folder that holds ihp-sg13g2 and `FLOW_HOME` to the flow folder of OpenROAD-flow-scripts.
+`make` installs the Python packages that the flow and the tests import (klayout, numpy and pytest) into the Python that the Makefile uses, then draws every cell from the committed sizing, checks that the router reaches every pin of every cell at every placement, extracts the layouts, characterises them, writes the Verilog views and places and routes the block. The drawn layouts go to build/gds/, the netlists to build/cdl/, the abstracts to build/lef/, the extracted netlists to build/extracted/, the Liberty files to build/lib/, the Verilog views to build/verilog/ and the routed block to build/block/. The start sizing is drawn beside the final one under build/start/. `make test` does the same, then runs pytest and `signoff run signoff/umdril.toml`. It fails when either of them fails. `.ci/run` runs `make test` from an empty home folder and prints signoff/pending at the end. Both commands need the tools listed under Tools you need, with `PDK_ROOT` set to the folder that holds ihp-sg13g2 and `FLOW_HOME` to the flow folder of OpenROAD-flow-scripts.
 
 You can also run the steps one at a time.
 
@@ -75,6 +75,7 @@ You can also run the steps one at a time.
 |---|---|
 | `make install` | installs klayout, numpy and pytest. The flow itself runs from the checkout as `python3 -m umdril` |
 | `make layouts` | draws every cell into build/ |
+| `make pin-access` | draws, then runs OpenROAD's pin access on every cell at every placement (section Pin access) into build/pin_access/ |
 | `make extract` | draws, then extracts the final and the start sizing |
 | `make liberty` | characterises every extracted cell at every corner of the specification into build/lib/ |
 | `make views` | writes build/verilog/ from models/, with path delays from the typical Liberty |
@@ -86,6 +87,19 @@ You can also run the steps one at a time.
 | `make clean` | removes build/ |
 
 `make size` is not built yet. It says so and fails, so that no step claims a view it does not make.
+
+## Pin access
+
+A cell routes only if the detailed router finds an access pattern for it wherever the placer puts it. `make pin-access` (`python3 -m umdril.pin_access`) places each cell alone, in a design of its own, at every column offset of the 0.48 um site against the router's 0.42 um Metal2 tracks (7 offsets), in every row offset against the 0.48 um horizontal tracks (8 rows), and in every orientation that a row allows (N and FN in N rows, FS and S in FS rows): 112 placements for each cell. The tracks are the platform's own, read from `$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl`, and OpenROAD's `pin_access` runs on Metal2 to Metal5 with every core, one cell at a time. Any placement without a valid access pattern (DRT-0087 or DRT-0085) fails the step, and so does a run that stops for another reason, a pin with no access point, a log line that can't be read or a count of unique instances that differs from the placements. The only warning allowed is DRT-0349, with which the router skips the tech LEF's LEF58 enclosure rules of the cut layers; signoff's routed check runs the kit's DRC on the routed block behind it. build/pin_access/report.txt gives each cell, orientation and offset.
+
+| cell | placements that pass | run |
+|---|---|---|
+| th22_x1 | 112 of 112 | working tree of this issue, 8 cores, before commit |
+| mtdreg_x1 as drawn up to commit 1e84982 | 48 of 112 | same run, from lef/ of 1e84982 (tests/cases/mtdreg_x1_stacked_ko.lef) |
+| mtdreg_x1 | 112 of 112 | same run, after the redraw of its KO and NKO pins |
+| mtdreg2_x1 | 112 of 112 | same run |
+
+mtdreg_x1 up to commit 1e84982 had its KO and NKO pins on the same two columns, one router row apart, and failed at the offsets 0, 0.12, 0.18 and 0.36 um in N and FS rows and at 0.06, 0.12, 0.24 and 0.30 um in FN and S. In a block, the detailed router then stops in pin access. tests/test_pin_access.py keeps that abstract as a case that must fail.
 
 ## Characterisation
 
@@ -209,14 +223,14 @@ Rows that need spgen_x1 (t3_failed, kor_lag_ps, kor_margin_pct) are not printed 
 
 ## Routed block
 
-The routed block shows that the library's row cells abut the kit's cells, that the router reaches their pins, and that the result passes DRC and LVS. block/umdril_block.v is a 16-input completion tree of 15 th22_x1 with register cells before its root. Each input port drives its leaf through an sg13g2_buf_1. The two halves of the tree feed D0 and D1 of an mtdreg2_x1, whose Q0 and Q1 feed the D of two mtdreg_x1, and their two Q join at the root th22_x1, which reaches the output port `done` through another sg13g2_buf_1. S0, NSL, KO and NKO come from input ports through sg13g2_buf_1 and drive all three register cells. The block shows placement, routing, DRC and LVS; with one set of controls on two register stages it is no working pipeline. Every row cell of the library belongs in the block, so each new row cell is added to the netlist with the cell itself.
+The routed block shows that the library's row cells abut the kit's cells, that the router reaches their pins in a dense block, and that the result passes DRC and LVS. block/umdril_block.v is a 4-bit dual-rail register stage inside a completion tree of 15 th22_x1. Sixteen input ports drive the tree's eight leaves through sg13g2_buf_1. The eight leaf outputs are the rails of a 4-bit word, which four mtdreg2_x1 register as the first rank, and eight mtdreg_x1, one for each rail, register again as the second rank. Each bit's two rails then join in a th22_x1, and the tree joins the four bits at its root, which reaches the output port `done` through another sg13g2_buf_1. Each rank takes its own S0, NSL, KO and NKO from input ports through sg13g2_buf_1. The block shows placement, routing, DRC and LVS at 70% utilisation; its ranks are not driven as a working pipeline. Every row cell of the library belongs in the block, so each new row cell is added to the netlist with the cell itself.
 
 `make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform with the LEF, typical Liberty and GDS that build/ holds at the time, so a redrawn cell is routed as soon as `make layouts` and `make liberty` have run. The netlist is placed as written. Synthesis is skipped, the steps that buffer ports, remove buffers, repair timing and insert antenna diodes are switched off, and every net is marked dont_touch. After the run, block/figures.py checks that the final database holds exactly the netlist's instances plus fill cells, and writes the cell count, areas, utilisation and wire length per layer to build/block/figures.txt. The flow starts in an empty build/block/ and logs to build/block/flow.log. Its results are renamed to build/block/6_final.odb and 6_final.gds only after that check passes.
 
 | setting | value |
 |---|---|
 | routing layers | Metal2 to Metal5 |
-| floorplan | 55% utilisation, square core, with the core's corner on the site and row grid |
+| floorplan | 70% utilisation (`make block CORE_UTILIZATION=55` gives another), square core, with the core's corner on the site and row grid |
 | power | a TopMetal1 and TopMetal2 ring around the core, tied to the Metal1 rails at their ends (block/pdn.tcl) |
 | constraints | a 10 ns virtual clock on every port (block/umdril_block.sdc) |
 | fill | sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4 and sg13g2_fill_8 |
@@ -224,7 +238,7 @@ The routed block shows that the library's row cells abut the kit's cells, that t
 
 The platform's own power grid adds TopMetal1 straps on a 75.6 um pitch, which need a core of about 100 um, so the block has a grid of its own. The kit's decap cells break M1.b, so only plain fill cells are used.
 
-signoff's routed check reads the two results through `[routed]` in signoff/umdril.toml and runs the kit's DRC and LVS on the block. To run it alone, use `signoff run signoff/umdril.toml --only routed -v`. runs/block.md gives the figures of the block beside the same tree built of sg13g2_mux2_1, and explains the Via1 markers that the earlier th22_x1, wired in horizontal Metal2, caused.
+signoff's routed check reads the two results through `[routed]` in signoff/umdril.toml and runs the kit's DRC and LVS on the block. To run it alone, use `signoff run signoff/umdril.toml --only routed -v`. runs/block.md gives the figures of the block at 70% and 55% utilisation, those of the earlier blocks beside the same tree built of sg13g2_mux2_1, and explains the Via1 markers that the earlier th22_x1, wired in horizontal Metal2, caused.
 
 ## Tools you need
 
@@ -234,7 +248,8 @@ signoff's routed check reads the two results through `[routed]` in signoff/umdri
 | ngspice | characterisation and the benches, with the kit's compiled device models |
 | OpenSTA (`sta`) and Yosys | reading the Liberty files in signoff's liberty check and in tests/test_liberty.py, and timing the release order in tests/test_release_sta.py |
 | Magic | parasitic extraction through `signoff extract` |
-| OpenROAD-flow-scripts | placing and routing the block, with OpenROAD and KLayout. Set `FLOW_HOME` to its flow folder |
+| OpenROAD-flow-scripts | placing and routing the block, with OpenROAD and KLayout, and the router's tracks for the pin access check. Set `FLOW_HOME` to its flow folder |
+| OpenROAD (`openroad`) | the pin access check |
 | netgen | netlist comparison during sign-off |
 | KLayout | the kit's DRC decks, and the `klayout` Python module that draws the cells |
 | IHP SG13G2 kit | installed as ihp-sg13g2 under `$PDK_ROOT` |

@@ -84,7 +84,7 @@ th22_x1 at its start sizing, with eight fingers and a split keeper in each row, 
 
 ## Registers
 
-mtdreg_x1 draws the rail's 12 devices as 22 transistors in 11 gate columns: the output stage (S0, S0, NSL, X, X, NSL), the write paths' data gates (D, D), the keeper (Q) and the write paths' clock gates, whose NMOS takes KO and whose PMOS takes NKO. The two fingers of each stack share their inner node, so LVS merges them and counts the 12 devices of the CDL. The cell is 17 sites wide (8.16 um), as wide as sg13g2_dlhq_1.
+mtdreg_x1 draws the rail's 12 devices as 22 transistors in 11 gate columns: the output stage (S0, S0, NSL, X, X, NSL), the write paths' data gates (D, D), the keeper (Q) and the write paths' clock gates, whose NMOS takes KO and whose PMOS takes NKO. The two fingers of each stack share their inner node, so LVS merges them and counts the 12 devices of the CDL. The cell is 17 sites wide (8.16 um), as wide as sg13g2_dlhq_1. KO and NKO are pins on G1 and G2 over the same two columns, and NKO runs on over the end region r11, so that the two pins don't depend on one Metal2 column of the router. OpenROAD then finds an access pattern at every column offset, row and orientation of the cell.
 
 mtdreg2_x1 places two rails as mirror images about the VDD and VSS region at its centre: rail 0 on the left with D0 and Q0, rail 1 on the right with D1 and Q1. The generator compacts the right half and draws the left half as its mirror image, with the nets of rail 1 renamed to those of rail 0 (MIRROR in the cell description), so the two rails' wiring capacitance is the same by construction. Its four shared controls must run from the centre to both rails' gates past the Metal1 that joins each rail's Q and X between the rows, which the seven tracks can't hold on their own. Six poly jumpers in each rail carry a control or X under such a run. The stack fingers have inner nodes of their own, because a wiring with shared ones was not found, so LVS matches 40 devices. The cell is 54 sites wide (25.92 um, 97.98 um2), against 61.7 um2 for two sg13g2_dlhq_1.
 
