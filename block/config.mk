@@ -35,7 +35,7 @@ export PRE_FLOORPLAN_TCL = $(BLOCK_HOME)/keep.tcl
 # The margins put the core's lower left corner on the site and row grid
 # (0.48 by 3.78 um), so the core is not snapped smaller, and leave the power
 # ring its 17.5 um.
-export CORE_UTILIZATION = 55
+export CORE_UTILIZATION = 70
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 18.90 18.90 18.72 18.72
 export PDN_TCL = $(BLOCK_HOME)/pdn.tcl
