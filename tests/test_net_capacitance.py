@@ -1,0 +1,55 @@
+"""Wiring capacitance of the rail nets"""
+
+from pathlib import Path
+
+import pytest
+
+from umdril import UmdrilError, net_capacitance
+
+CASE = Path(__file__).parent / "cases" / "net_capacitance_pair.spice"
+
+
+def values(rows):
+    return {role: [round(value, 6) for _, value in rails] for role, rails in rows}
+
+
+def test_each_rail_sums_its_own_capacitors():
+    print("summing the made-up capacitors of both rails")
+    rails, rows = net_capacitance.table(CASE, "pair")
+    found = values(rows)
+    assert rails == ["0", "1"]
+
+    # x0: 1.0 fF to VSS and 0.5 fF to Q0; Q0: 0.5 fF to x0 and 3 fF to VDD
+    assert found["X"] == [1.5, 2.5] and found["Q"] == [3.5, 1.2]
+    assert found["D"] == [0.25, 0.25] and found["no"] == [0.1, 0.1] and found["pw"] == [0.0, 0.0]
+
+
+def test_rails_printed_side_by_side(capsys):
+    assert net_capacitance.main([str(CASE), "pair"]) == 0
+    text = capsys.readouterr().out
+    print(text)
+    assert "| X | 1.500 | 2.500 | +66.7% |" in text and "| Q | 3.500 | 1.200 | -65.7% |" in text
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(UmdrilError, match="no such netlist"):
+        net_capacitance.table(tmp_path / "absent.spice", "pair")
+    with pytest.raises(UmdrilError, match="no .subckt"):
+        net_capacitance.table(CASE, "absent")
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text(CASE.read_text().replace("2.5e-15", "2.5x"))
+    with pytest.raises(UmdrilError, match="can't read the capacitance"):
+        net_capacitance.table(path, "pair")
+    path.write_text(CASE.read_text().replace("C5 Q1 VSS 1.2f", "C5 Q1 1.2f"))
+    with pytest.raises(UmdrilError, match="can't read"):
+        net_capacitance.table(path, "pair")
+
+
+def test_rail_without_a_keeper_fails(tmp_path):
+    path = tmp_path / "no_keeper.spice"
+    path.write_text(CASE.read_text().replace("XN12 x1 Q1 VSS VSS", "XN12 x1 x1 VSS VSS"))
+    with pytest.raises(UmdrilError, match="rail 1: found 0 nets for X"):
+        net_capacitance.table(path, "pair")
