@@ -332,3 +332,76 @@ checked with the kit's KLayout deck, found two more cases.
      - The block is filled with the kit's fill cells, never with decap
        cells.
      - The block's FILL_CELLS, and signoff's routed check on the block.
+
+Register probes
+---------------
+
+The register cells and th22_x1 were measured in runs outside the project:
+an ngspice bench of both register cells beside a bit built from kit cells,
+and dense register stages placed and routed with OpenROAD at 70% and 85%
+utilisation beside the same stages of kit cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 34 24
+
+   * - No.
+     - Failing case
+     - Rule
+     - Covered by
+   * - P1
+     - mtdreg_x1 had no pin access pattern when its left edge lay 0.18 um
+       or 0.36 um past a Metal2 track, in both row orientations, because
+       its KO and NKO pins were short Metal1 strips over the same span,
+       one router row apart. Every dense block of the library stopped in
+       the detailed router's pin access, and the project's block, with two
+       mtdreg_x1, routed with a chance of about (5/7) squared.
+     - Every row cell is placed alone at each of the 7 column offsets of
+       the site against the router's Metal2 tracks, in 8 rows and in every
+       orientation, and OpenROAD's pin access must find a pattern at all
+       112 placements. NKO now runs on past KO's span. The block holds a
+       4-bit register rank of mtdreg2_x1 and its second rank of mtdreg_x1
+       at 70% utilisation.
+     - ``make pin-access`` in CI (``umdril/pin_access.py``) with its tests
+       in ``tests/test_pin_access.py``, where the old abstract must fail at
+       those offsets, and signoff's routed check on the block.
+   * - P2
+     - mtdreg2_x1 is 54 sites with 40 devices in LVS, because each stack
+       finger keeps an inner node of its own, 59% larger than two
+       mtdreg_x1 and as large as the bit built from kit cells, and it draws
+       more energy than two mtdreg_x1.
+     - mtdreg2_x1 must be at most 34 sites in 24 devices, and the sizing
+       loop varies the keeper length.
+     - The spec row ``mtdreg2_x1_area`` and the device-count test in
+       ``tests/test_device_count.py``. Both are open items in
+       ``signoff/pending``: no drawing of two mirrored rails with shared
+       inner nodes has been found that the seven Metal1 tracks can wire
+       (section Registers of the cell template guide). The sizing loop is
+       not built yet.
+
+Fourth review
+-------------
+
+A reading of the specification's new rows, with bounding boxes measured in
+klayout.db, found that the first area bound failed at the width it asked
+for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 34 24
+
+   * - No.
+     - Failing case
+     - Rule
+     - Covered by
+   * - F1
+     - The area row bound mtdreg2_x1's drawn bounding box at 73.75 um2,
+       but 34 sites with the wells' overhang are 16.80 by 4.39 um,
+       73.752 um2, so a cell of exactly 34 sites would fail it. The lvs
+       figure of the same name is the outline (61.69 um2 at 34 sites), so
+       documents could quote two areas for one cell.
+     - The bound is 73.76 um2 (33 sites read 71.65 um2, 35 sites
+       75.86 um2), and documents quote the outline area.
+     - The spec row ``mtdreg2_x1_area``, which fails today at 115.90 um2
+       (54 sites) and stands in ``signoff/pending``. The README and the
+       cell template guide quote outline areas.

@@ -1,12 +1,15 @@
 """Wiring capacitance of the rail nets"""
 
+import json
 from pathlib import Path
 
 import pytest
 
 from umdril import UmdrilError, net_capacitance
 
+ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).parent / "cases" / "net_capacitance_pair.spice"
+REPORT = ROOT / "build" / "signoff" / "umdril" / "report.json"
 
 
 def values(rows):
@@ -15,9 +18,9 @@ def values(rows):
 
 def test_each_rail_sums_its_own_capacitors():
     print("summing the made-up capacitors of both rails")
-    rails, rows = net_capacitance.table(CASE, "pair")
+    rails, rows, total = net_capacitance.table(CASE, "pair")
     found = values(rows)
-    assert rails == ["0", "1"]
+    assert rails == ["0", "1"] and round(total, 6) == 8.9
 
     # x0: 1.0 fF to VSS and 0.5 fF to Q0; Q0: 0.5 fF to x0 and 3 fF to VDD
     assert found["X"] == [1.5, 2.5] and found["Q"] == [3.5, 1.2]
@@ -53,3 +56,15 @@ def test_rail_without_a_keeper_fails(tmp_path):
     path.write_text(CASE.read_text().replace("XN12 x1 Q1 VSS VSS", "XN12 x1 x1 VSS VSS"))
     with pytest.raises(UmdrilError, match="rail 1: found 0 nets for X"):
         net_capacitance.table(path, "pair")
+
+
+@pytest.mark.after_signoff
+@pytest.mark.parametrize("name", ["mtdreg_x1", "mtdreg2_x1"])
+def test_total_matches_signoffs_wiring_figure(name):
+    if not REPORT.is_file():
+        pytest.fail(f"{REPORT} is missing: run signoff first")
+    figure = json.loads(REPORT.read_text())["figures"].get(f"{name}.wiring_fF")
+    assert figure is not None, f"signoff's report has no {name}.wiring_fF"
+    _, _, total = net_capacitance.table(ROOT / "build" / "extracted" / f"{name}.spice", name)
+    print(f"{name}: {total:.3f} fF summed here, {figure:.3f} fF in signoff's report")
+    assert total == pytest.approx(figure, rel=1e-3)

@@ -27,11 +27,11 @@ def farads(text, where):
 
 
 def read(path, name):
-    """Devices (kind, drain, gate, source, length) and the wiring capacitance of every net in farads."""
+    """Devices (kind, drain, gate, source, length), the wiring capacitance of every net and that of the whole cell, in farads."""
     found = spice.subcircuits(path).get(name.lower())
     if found is None:
         raise UmdrilError(f"{path}: no .subckt {name}")
-    devices, capacitance = [], defaultdict(float)
+    devices, capacitance, total = [], defaultdict(float), 0.0
     for number, line in enumerate(found.body, 1):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -46,13 +46,14 @@ def read(path, name):
             if len(words) != 4:
                 raise UmdrilError(f"{where}: can't read {line.strip()!r}")
             value = farads(words[3], where)
+            total += value
             for net in words[1:3]:
                 capacitance[net] += value
         elif words[0][0] not in "Rr":
             raise UmdrilError(f"{where}: can't read {line.strip()!r}")
     if not devices:
         raise UmdrilError(f"{path}: {name} has no devices")
-    return devices, capacitance
+    return devices, capacitance, total
 
 
 def rail_nets(devices, ports, rail):
@@ -87,15 +88,16 @@ def rail_nets(devices, ports, rail):
 
 
 def table(path, name):
-    """Rows (role, nets and femtofarads of each rail) of a register cell's extracted netlist."""
-    devices, capacitance = read(path, name)
+    """Rails, rows (role, nets and femtofarads of each rail) and the cell's total in femtofarads, of a register
+    cell's extracted netlist."""
+    devices, capacitance, total = read(path, name)
     ports = spice.subcircuits(path)[name.lower()].ports
     rails = ["0", "1"] if "D0" in ports else [""]
     per_rail = [rail_nets(devices, ports, rail) for rail in rails]
     rows = []
     for role in ["D", "Q", "X", *ROLES]:
         rows.append((role, [(nets[role], sum(capacitance[net] for net in nets[role]) * 1e15) for nets in per_rail]))
-    return rails, rows
+    return rails, rows, total * 1e15
 
 
 def main(argv=None):
@@ -105,7 +107,7 @@ def main(argv=None):
     parser.add_argument("cell")
     arguments = parser.parse_args(argv)
     try:
-        rails, rows = table(arguments.netlist, arguments.cell)
+        rails, rows, total = table(arguments.netlist, arguments.cell)
     except UmdrilError as error:
         print(f"net capacitance: error: {error}", file=sys.stderr)
         return 1
@@ -121,6 +123,7 @@ def main(argv=None):
             first, second = values[0][1], values[1][1]
             cells.append(f"{100 * (second - first) / first:+.1f}%" if first else "n/a")
         print(f"| {role} | " + " | ".join(cells) + " |")
+    print(f"every capacitor of the cell, each counted once: {total:.3f} fF")
     return 0
 
 

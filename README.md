@@ -33,7 +33,15 @@ mtdreg_x1 is one rail of a dual-rail register. While KO is 1 it passes D to an i
 | 1 | 1 | 0 | 1 | 0, and the stored value is lost |
 | 0 | 0 | 0 | 1 | 1, and the stored value is lost |
 
-The release is timed in Liberty: S0 must fall (or NSL rise) at least the stated time before KO falls (or NKO rises), as a non-sequential setup on S0 against KO and on NSL against NKO, characterised with max_capacitance (30 fF) on Q. tests/test_release_sta.py shows OpenSTA passing the order in which KO follows the sleep through a delay gate, and failing the reverse. The 12 devices of the rail live once in cells/parts/rail.py, and both register cells take them from there. mtdreg_x1 is 17 sites wide (8.16 um, 30.85 um2 as `signoff run` reports it in the CI run of commit d290267), as wide as the kit's latch sg13g2_dlhq_1 (30.84 um2). mtdreg2_x1 is 54 sites wide (25.92 um, 97.98 um2 in the same run), against 61.69 um2 for two sg13g2_dlhq_1, because its shared controls pass each rail's Q and X through poly jumpers (the cell template guide, section Registers, gives the layout).
+The release is timed in Liberty: S0 must fall (or NSL rise) at least the stated time before KO falls (or NKO rises), as a non-sequential setup on S0 against KO and on NSL against NKO, characterised with max_capacitance (30 fF) on Q. tests/test_release_sta.py shows OpenSTA passing the order in which KO follows the sleep through a delay gate, and failing the reverse. The 12 devices of the rail live once in cells/parts/rail.py, and both register cells take them from there. The areas below are outline areas, as `signoff run` reports them in the CI run of commit a36bca7 (for sg13g2_dlhq_1, its outline in the kit's LEF), and the device counts are those that the same run's LVS matched.
+
+| register bit | sites | width | area | devices in LVS | pins |
+|---|---|---|---|---|---|
+| mtdreg2_x1 | 54 | 25.92 um | 97.98 um2 | 40 | D0 D1 KO NKO S0 NSL Q0 Q1 |
+| two mtdreg_x1 | 34 | 16.32 um | 61.69 um2 | 24 (12 each) | D KO NKO S0 NSL Q, each |
+| two sg13g2_dlhq_1 | 34 | 16.32 um | 61.69 um2 | 36 (18 each, in the kit's netlist) | D GATE Q, each |
+
+mtdreg_x1 is as wide as the kit's latch sg13g2_dlhq_1. mtdreg2_x1 is wider, because its shared controls pass each rail's Q and X through poly jumpers, and it keeps an inner node for each stack finger, so LVS finds 40 devices where the schematic has 24. Both stand as open items in signoff/pending (the cell template guide, section Registers, gives the layout and why no 34-site drawing has been found). Until then, a bit built from two mtdreg_x1 on one set of controls is the smaller choice.
 
 While S is 1, the output of a gate with the s suffix is 0. These gates have no hysteresis, because the sleep resets them.
 
@@ -94,10 +102,10 @@ A cell routes only if the detailed router finds an access pattern for it whereve
 
 | cell | placements that pass | run |
 |---|---|---|
-| th22_x1 | 112 of 112 | working tree of this issue, 8 cores, before commit |
-| mtdreg_x1 as drawn up to commit 1e84982 | 48 of 112 | same run, from lef/ of 1e84982 (tests/cases/mtdreg_x1_stacked_ko.lef) |
-| mtdreg_x1 | 112 of 112 | same run, after the redraw of its KO and NKO pins |
-| mtdreg2_x1 | 112 of 112 | same run |
+| th22_x1 | 112 of 112 | `make pin-access` in the CI run of commit a36bca7 |
+| mtdreg_x1 | 112 of 112 | the same run |
+| mtdreg2_x1 | 112 of 112 | the same run |
+| mtdreg_x1 as drawn up to commit 1e84982 | 48 of 112 | `python3 -m umdril.pin_access` on that commit's lef/mtdreg_x1.lef (now tests/cases/mtdreg_x1_stacked_ko.lef), 2026-12-23 |
 
 mtdreg_x1 up to commit 1e84982 had its KO and NKO pins on the same two columns, one router row apart, and failed at the offsets 0, 0.12, 0.18 and 0.36 um in N and FS rows and at 0.06, 0.12, 0.24 and 0.30 um in FN and S. In a block, the detailed router then stops in pin access. tests/test_pin_access.py keeps that abstract as a case that must fail.
 

@@ -88,6 +88,22 @@ mtdreg_x1 draws the rail's 12 devices as 22 transistors in 11 gate columns: the 
 
 mtdreg2_x1 places two rails as mirror images about the VDD and VSS region at its centre: rail 0 on the left with D0 and Q0, rail 1 on the right with D1 and Q1. The generator compacts the right half and draws the left half as its mirror image, with the nets of rail 1 renamed to those of rail 0 (MIRROR in the cell description), so the two rails' wiring capacitance is the same by construction. Its four shared controls must run from the centre to both rails' gates past the Metal1 that joins each rail's Q and X between the rows, which the seven tracks can't hold on their own. Six poly jumpers in each rail carry a control or X under such a run. The stack fingers have inner nodes of their own, because a wiring with shared ones was not found, so LVS matches 40 devices. The cell is 54 sites wide (25.92 um, 97.98 um2), against 61.7 um2 for two sg13g2_dlhq_1.
 
+The specification asks for mtdreg2_x1 in at most 34 sites with 24 devices, and no such drawing has been found in this template. The two rails share S0 and NSL, which gate only the output stage, and KO and NKO, which gate only the write paths. The centre region must be VSS and VDD, so only S0 or NSL can sit beside it and join across it in poly. The other pair must run in Metal1 past a whole stage of both rails. A VSS and VDD region passes at most five nets, because T1 and P3 carry its contacts to the rails, and G1 and G2 also carry every gate contact of the stage. Counted this way, mtdreg_x1's column order mirrored about its VSS and VDD end needs six nets across the supply region between D and the keeper (Q, X, nw, pw, KO and NKO). The other orders that were counted, including the write paths at the centre, the keeper at the centre and KO beside a diffusion break, fail the same count at a supply region or at the X columns. A poly jumper costs about 0.9 um in each rail, and one mirrored pair of jumpers already takes the 15.03 um of the mirrored order past the 16.32 um of 34 sites. Both rows stay open in signoff/pending until a template change (another track, or a rule for short Metal2 inside a cell) is agreed. Until then, two mtdreg_x1 on one set of controls make a 34-site bit in 24 devices.
+
+The mirror gives both rails of mtdreg2_x1 the same wiring. `python3 -m umdril.net_capacitance build/extracted/mtdreg2_x1.spice mtdreg2_x1` sums every extracted capacitor on each rail's nets (a coupling capacitor counts on both of its nets). In the CI run of commit a36bca7 it gave, in fF:
+
+| net | mtdreg2_x1 rail 0 | mtdreg2_x1 rail 1 | mtdreg_x1 |
+|---|---|---|---|
+| D | 2.013 | 2.013 | 0.739 |
+| Q | 2.851 | 2.851 | 2.592 |
+| X | 4.441 | 4.441 | 2.404 |
+| no | 0.047 (2 nets) | 0.047 (2 nets) | 0.540 |
+| po | 0.089 (2 nets) | 0.089 (2 nets) | 0.629 |
+| nw | 0.171 (2 nets) | 0.171 (2 nets) | 0.853 |
+| pw | 0.263 (2 nets) | 0.263 (2 nets) | 0.825 |
+
+The long jumpered runs make D and X of mtdreg2_x1 heavier than those of mtdreg_x1, and its split inner nodes carry almost no wire. tests/test_net_capacitance.py checks that the capacitors it reads add up to signoff's wiring figure of each register.
+
 | item | rule |
 |---|---|
 | split column | NMOS and PMOS gates on two nets (KO and NKO). The poly is cut between the gate tracks, the NMOS gate takes its contact on G1 and the PMOS gate on G2, and neighbouring split columns take a bar on each track |
@@ -97,3 +113,5 @@ mtdreg2_x1 places two rails as mirror images about the VDD and VSS region at its
 ## Checks
 
 The abutment check of `signoff run` places every cell beside sg13g2_nand2_1, sg13g2_dfrbpq_1 and sg13g2_fill_1 in every flip, in rows that share rails, and runs the kit's DRC on the array.
+
+The generator's own access rule (two router track crossings in each pin) holds only at the cell's origin. `make pin-access` checks every placement: it places the cell alone at each of the 7 column offsets of the site against the router's 0.42 um Metal2 tracks, in 8 rows and every orientation, and OpenROAD's pin access must find a pattern at all 112 placements. Two short pins over the same columns on neighbouring router rows (KO on G1 and NKO on G2 in mtdreg_x1 up to commit 1e84982) can leave both with one Metal2 column, and then no pattern exists. Give such pins spans that differ by a track or more.

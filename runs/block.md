@@ -1,6 +1,35 @@
 # Routed block
 
-The routed block began as a 16-input completion tree of 15 th22_x1, with an sg13g2_buf_1 on each input and one on the output, and the tables below up to the section on the register cells are of that block. Beside it, the same netlist is routed with sg13g2_mux2_1 in place of each th22_x1 (A0 and S on A, A1 on B, X on Y). That mux computes A and B on the same nets, so it shows how a kit cell routes under the same configuration. Both floorplans are set by utilisation, so the mux2_1 block has the smaller core.
+The routed block began as a 16-input completion tree of 15 th22_x1, with an sg13g2_buf_1 on each input and one on the output, and the tables from the section Runs up to the section on the register cells are of that block. Beside it, the same netlist is routed with sg13g2_mux2_1 in place of each th22_x1 (A0 and S on A, A1 on B, X on Y). That mux computes A and B on the same nets, so it shows how a kit cell routes under the same configuration. Both floorplans are set by utilisation, so the mux2_1 block has the smaller core.
+
+## The 4-bit register stage
+
+Since commit d0153a3 the block is a 4-bit dual-rail register stage inside the completion tree: the tree's eight leaf outputs feed D0 and D1 of four mtdreg2_x1 (the first rank), whose eight Q feed eight mtdreg_x1 (the second rank, one cell for each rail), and each bit's two registered rails join in a th22_x1 on the way to the root. Each rank takes its S0, NSL, KO and NKO from input ports through sg13g2_buf_1. The block is placed at 70% utilisation, and the same netlist at the 55% of the earlier blocks is routed beside it.
+
+| column | run |
+|---|---|
+| 70% | `make block` inside the `.ci/run` of commit a36bca7 on a fresh clone, 2026-12-23, 8 cores, while other jobs shared the machine, and signoff's routed check in the same run |
+| 55% | `make block NUM_CORES=4 CORE_UTILIZATION=55` on a build folder holding the views of the same tree, 2026-12-23, and signoff's routed check on it through a copy of signoff/umdril.toml whose `[routed]` names that folder |
+| 70%, old mtdreg_x1 | `make block NUM_CORES=2` on the same netlist with build/ holding mtdreg_x1 as commit 1e84982 drew it (KO and NKO pins over one span), 2026-12-23 |
+
+| figure | 70% | 55% | 70%, old mtdreg_x1 |
+|---|---|---|---|
+| th22_x1, mtdreg2_x1, mtdreg_x1, sg13g2_buf_1 | 15, 4, 8, 25 | 15, 4, 8, 25 | 15, 4, 8, 25 |
+| sg13g2_fill_1, _2, _4, _8 | 17, 16, 15, 13 | 16, 17, 17, 36 | |
+| instances in all | 113 | 138 | |
+| die | 77.43 by 77.79 um (6023.3 um2) | 82.56 by 82.92 um (6845.0 um2) | |
+| core | 39.84 by 37.80 um (1506.0 um2) | 44.64 by 41.58 um (1856.1 um2) | |
+| cell area without fill | 1119.5 um2 | 1119.5 um2 | |
+| utilisation | 74.3% | 60.3% | |
+| Metal2, Metal3, Metal4 wire | 648.2, 720.4, 0 um | 790.2, 488.6, 0 um | |
+| signal wire in all | 1368.6 um | 1278.9 um | |
+| Via1, Via2 | 179, 118 | 181, 77 | |
+| wall time of the make target | 91 s | 70 s | stopped after 38 s |
+| routed check, DRC | no violation | no violation | not run |
+| routed check, LVS | 626 devices match | 626 devices match | not run |
+| result | routed | routed | stopped in global routing's pin access: DRT-0087 for three mtdreg_x1, then DRT-0085 for four |
+
+Every mtdreg_x1 now has an access pattern at every column offset (section Pin access of the README), so the eight of them route at any placement, and the dense block routes in Metal2 and Metal3 only, with 53% more Via2 and 7.0% more signal wire than at 55%. With the old mtdreg_x1 the same netlist stopped before detailed routing. The core is a whole number of sites and rows, so the utilisation lands above the 70% asked for (74.3%), as it did at 55% (60.3%).
 
 ## Runs
 
@@ -40,7 +69,7 @@ The redrawn th22_x1 routes like the kit's mux: no Metal4, and 79 Via1 for the bl
 
 ## The block with the register cells
 
-The register cells joined the block in commit d290267: an mtdreg2_x1 takes the two halves of the tree on D0 and D1, two mtdreg_x1 take its Q0 and Q1, and the root th22_x1 joins their Q. Four more sg13g2_buf_1 drive S0, NSL, KO and NKO from input ports. The figures are those of `make block` inside the `.ci/run` of commit d290267 on a fresh clone, 2026-12-23, 8 cores, and of signoff's routed check in the same run.
+The register cells first joined the block in commit d290267: an mtdreg2_x1 takes the two halves of the tree on D0 and D1, two mtdreg_x1 take its Q0 and Q1, and the root th22_x1 joins their Q. Four more sg13g2_buf_1 drive S0, NSL, KO and NKO from input ports. The figures are those of `make block` inside the `.ci/run` of commit d290267 on a fresh clone, 2026-12-23, 8 cores, and of signoff's routed check in the same run.
 
 | figure | value |
 |---|---|
@@ -73,4 +102,4 @@ Each marker of the 14-site th22_x1 lay on an input finger, where the router's Vi
 
 ## Time
 
-The block's budget is 4 minutes on 8 cores and 8 minutes on 2. runs/ci_time.md gives the time of `make block` in CI on both. In the 8-core run, the 19 steps whose logs state an elapsed time add up to 13.0 s of the 38 s. The rest is not broken down here.
+runs/ci_time.md gives the block's budget and the time of `make block` in CI on 8 and 2 cores. In the 8-core run, the 19 steps whose logs state an elapsed time add up to 13.0 s of the 38 s. The rest is not broken down here.
