@@ -26,7 +26,7 @@ def run(lef, tmp_path, rows=2):
 
 def test_stacked_ko_pins_fail_where_the_router_found_no_pattern(tmp_path):
     print("placing the stacked-KO abstract of mtdreg_x1 at 7 offsets in an N and an FS row")
-    name, placed, failed, _ = run(CASES / "mtdreg_x1_stacked_ko.lef", tmp_path)
+    name, placed, failed = run(CASES / "mtdreg_x1_stacked_ko.lef", tmp_path)
     print(f"{name}: {len(failed)} of {len(placed)} placements have no access pattern")
     for orientation in ("N", "FS"):
         bad = offsets(placed, failed, orientation)
@@ -37,7 +37,7 @@ def test_stacked_ko_pins_fail_where_the_router_found_no_pattern(tmp_path):
 
 def test_th22_x1_passes_everywhere(tmp_path):
     print("placing th22_x1 at 7 offsets in an N and an FS row")
-    name, placed, failed, _ = run(CASES / "th22_x1_access.lef", tmp_path)
+    name, placed, failed = run(CASES / "th22_x1_access.lef", tmp_path)
     assert len(placed) == 28 and not failed
 
 

@@ -227,10 +227,10 @@ def read_log(text, placed):
 
 
 def check_cell(lef_path, run_folder, tracks_path, kit_lef, threads=1, rows=None):
-    """Place a cell at every offset and return (name, placements, failing instances, offset period)."""
+    """Place a cell at every offset and return (name, placements, failing instances)."""
     name, width, pins = read_macro(lef_path)
     tracks = read_tracks(tracks_path)
-    placed, die, x_period = placements(width, tracks, rows)
+    placed, die, _ = placements(width, tracks, rows)
     run_folder = Path(run_folder)
     if run_folder.exists():
         shutil.rmtree(run_folder)
@@ -246,7 +246,7 @@ def check_cell(lef_path, run_folder, tracks_path, kit_lef, threads=1, rows=None)
     (run_folder / "openroad.log").write_text(run.stdout)
     if run.returncode:
         raise UmdrilError(f"{name}: openroad exited {run.returncode} (see {run_folder / 'openroad.log'})")
-    return name, placed, read_log(run.stdout, placed), x_period
+    return name, placed, read_log(run.stdout, placed)
 
 
 def summary(name, placed, failed, tracks):
@@ -254,17 +254,12 @@ def summary(name, placed, failed, tracks):
     m2_offset, m2_pitch = tracks["Metal2"][0], tracks["Metal2"][1]
     lines = []
     for orientation in ("N", "FN", "FS", "S"):
-        cells = []
-        for instance, x, _, placed_orientation in placed:
-            if placed_orientation != orientation:
-                continue
-            offset = (x - m2_offset) % m2_pitch
-            cells.append((offset, instance in failed, instance))
         by_offset = {}
-        for offset, bad, instance in cells:
-            rows = by_offset.setdefault(offset, [0, 0])
-            rows[0] += 1
-            rows[1] += bad
+        for instance, x, _, placed_orientation in placed:
+            if placed_orientation == orientation:
+                counts = by_offset.setdefault((x - m2_offset) % m2_pitch, [0, 0])
+                counts[0] += 1
+                counts[1] += instance in failed
         text = "  ".join(f"{offset / 1000:.2f}:{'pass' if bad == 0 else f'FAIL {bad}/{total}'}"
                          for offset, (total, bad) in sorted(by_offset.items()))
         lines.append(f"{name:12} {orientation:3} {text}")
@@ -310,7 +305,7 @@ def main(argv=None):
     rows = len({y for _, _, y, _ in results[0][1]})
     lines = [f"Pin access at every column offset (um past a Metal2 track) and orientation, each over {rows // 2} rows"]
     failures = 0
-    for name, placed, failed, _ in results:
+    for name, placed, failed in results:
         lines += summary(name, placed, failed, tracks)
         failures += len(failed)
         print(f"pin access: {name}: {len(placed) - len(failed)} of {len(placed)} placements pass")
