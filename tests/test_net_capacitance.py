@@ -41,20 +41,16 @@ def test_missing_netlist_fails(tmp_path):
         net_capacitance.table(CASE, "absent")
 
 
-def test_garbled_capacitor_fails(tmp_path):
-    path = tmp_path / "garbled.spice"
-    path.write_text(CASE.read_text().replace("2.5e-15", "2.5x"))
-    with pytest.raises(UmdrilError, match="can't read the capacitance"):
-        net_capacitance.table(path, "pair")
-    path.write_text(CASE.read_text().replace("C5 Q1 VSS 1.2f", "C5 Q1 1.2f"))
-    with pytest.raises(UmdrilError, match="can't read"):
-        net_capacitance.table(path, "pair")
-
-
-def test_rail_without_a_keeper_fails(tmp_path):
-    path = tmp_path / "no_keeper.spice"
-    path.write_text(CASE.read_text().replace("XN12 x1 Q1 VSS VSS", "XN12 x1 x1 VSS VSS"))
-    with pytest.raises(UmdrilError, match="rail 1: found 0 nets for X"):
+@pytest.mark.parametrize("old,new,message", [
+    ("2.5e-15", "2.5x", "can't read the capacitance"),
+    ("C5 Q1 VSS 1.2f", "C5 Q1 1.2f", "can't read"),
+    ("XN12 x1 Q1 VSS VSS", "XN12 x1 x1 VSS VSS", "rail 1: found 0 nets for X"),
+])
+def test_garbled_or_incomplete_netlist_fails(tmp_path, old, new, message):
+    print(f"replacing {old!r} by {new!r}: expecting {message!r}")
+    path = tmp_path / "changed.spice"
+    path.write_text(CASE.read_text().replace(old, new))
+    with pytest.raises(UmdrilError, match=message):
         net_capacitance.table(path, "pair")
 
 

@@ -5,7 +5,7 @@ import re
 import sys
 from collections import defaultdict
 
-from . import UmdrilError, spice
+from . import UmdrilError, cell, spice
 
 # Inner nodes by the gates of the two devices that meet there: (kind, gate) pairs, rail nets marked by {}
 ROLES = {
@@ -14,7 +14,7 @@ ROLES = {
     "nw": (("n", "KO"), ("n", "D{}")),
     "pw": (("p", "NKO"), ("p", "D{}")),
 }
-KINDS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+KINDS = {model: kind for kind, model in cell.KINDS.items()}
 VALUE = re.compile(r"^([0-9.]+(?:e[-+]?\d+)?)([fpnum]?)$", re.I)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -27,7 +27,7 @@ def farads(text, where):
 
 
 def read(path, name):
-    """Devices (kind, drain, gate, source, length), the wiring capacitance of every net and that of the whole cell, in farads."""
+    """Ports, devices (kind, drain, gate, source), the wiring capacitance of every net and that of the whole cell in farads."""
     found = spice.subcircuits(path).get(name.lower())
     if found is None:
         raise UmdrilError(f"{path}: no .subckt {name}")
@@ -38,10 +38,7 @@ def read(path, name):
             continue
         where = f"{path}: {name} line {number}"
         if words[0][0] in "Xx" and len(words) >= 6 and words[5] in KINDS:
-            length = next((word.split("=", 1)[1] for word in words[6:] if word.lower().startswith("l=")), None)
-            if length is None:
-                raise UmdrilError(f"{where}: a device with no length")
-            devices.append((KINDS[words[5]], words[1], words[2], words[3], length))
+            devices.append((KINDS[words[5]], words[1], words[2], words[3]))
         elif words[0][0] in "Cc":
             if len(words) != 4:
                 raise UmdrilError(f"{where}: can't read {line.strip()!r}")
@@ -53,7 +50,7 @@ def read(path, name):
             raise UmdrilError(f"{where}: can't read {line.strip()!r}")
     if not devices:
         raise UmdrilError(f"{path}: {name} has no devices")
-    return devices, capacitance, total
+    return found.ports, devices, capacitance, total
 
 
 def rail_nets(devices, ports, rail):
@@ -63,8 +60,8 @@ def rail_nets(devices, ports, rail):
         if port not in ports:
             raise UmdrilError(f"the cell has no port {port}")
 
-    # The keeper's NMOS has the long channel, its gate on Q and its drain or source on X
-    keepers = {net for kind, drain, gate, source, length in devices if kind == "n" and gate == output
+    # The keeper's NMOS is the one NMOS gated by Q, and its other terminal is X
+    keepers = {net for kind, drain, gate, source in devices if kind == "n" and gate == output
                for net in (drain, source) if net not in ("VSS", output)}
     if len(keepers) != 1:
         raise UmdrilError(f"rail {rail or 'of the cell'}: found {len(keepers)} nets for X from the keeper on {output}")
@@ -76,7 +73,7 @@ def rail_nets(devices, ports, rail):
         gates = {"X{}": node, "D{}": data}
         gate_a, gate_b = gates.get(gate_a, gate_a), gates.get(gate_b, gate_b)
         touching = defaultdict(set)
-        for kind, drain, gate, source, _ in devices:
+        for kind, drain, gate, source in devices:
             for net in (drain, source):
                 touching[net].add((kind, gate))
         nets = sorted(net for net, seen in touching.items()
@@ -90,8 +87,7 @@ def rail_nets(devices, ports, rail):
 def table(path, name):
     """Rails, rows (role, nets and femtofarads of each rail) and the cell's total in femtofarads, of a register
     cell's extracted netlist."""
-    devices, capacitance, total = read(path, name)
-    ports = spice.subcircuits(path)[name.lower()].ports
+    ports, devices, capacitance, total = read(path, name)
     rails = ["0", "1"] if "D0" in ports else [""]
     per_rail = [rail_nets(devices, ports, rail) for rail in rails]
     rows = []
