@@ -37,8 +37,8 @@ loads. Extracted wiring can only make the delays longer.
        1 during an all-zero sleep on the extracted start sizing, with 30 fF
        on Q, at every corner. The spec row ``release``
        (``tables.release_failed``) passes at every corner with a 4-bit
-       stage's load, and doc/mtdreg.md gives the release time at 1 to
-       30 fF.
+       stage's load, and the register rail study gives the release time at 1
+       to 30 fF.
    * - 2
      - A fixed KOR lag of 10 ps loses a 1 captured during an all-zero sleep.
        The lag needed is about 110 ps at the typical corner, 200 ps at the
@@ -86,8 +86,8 @@ loads. Extracted wiring can only make the delays longer.
        run in one transient, one ngspice process per cell and corner, and
        fault builds call the drawing step directly.
      - CI keeps the loop out, and characterisation runs one ngspice process
-       for each cell and corner. ``runs/ci_time.md`` records the measured
-       times.
+       for each cell and corner. The CI time report in ``runs/`` records the
+       measured times.
    * - 6
      - A build that writes views in place leaves the rebuilt check nothing
        to compare, so a stale committed view goes unnoticed.
@@ -278,8 +278,8 @@ now meets.
        slow corners at the transitions of the bench's drivers. It is open at
        the fast corner, which has no Liberty yet. At 96.6 ps on both pins the
        S0 constraint, interpolated between index points, stores too little
-       (doc/mtdreg.md, and the listed miss
-       ``test:release_s0_between_index_points``).
+       (the register rail study, section How much lead KO needs, and the
+       listed miss ``test:release_s0_between_index_points``).
    * - T2
      - The release race has the least margin at the fast corner, which CI
        does not run.
@@ -378,6 +378,11 @@ utilisation beside the same stages of kit cells.
        inner nodes has been found that the seven Metal1 tracks can wire
        (section Registers of the cell template guide). The sizing loop is
        not built yet.
+   * - P3
+     - At 1.08 V and -40 C the registers are slower than the slow Liberty,
+       and a release timed by either file loses the captured value.
+     - Each Liberty file holds at its own corner only.
+     - No bench runs there.
 
 Fourth review
 -------------

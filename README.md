@@ -20,7 +20,7 @@ Each cell sits in the kit's 3.78 um row, abuts the kit's own cells and has the s
 | mtdreg2_x1 | dual-rail register bit made of two mirrored rails | D0 D1 KO NKO S0 NSL | Q0 Q1 | drawn and characterised at the typical and slow corners, in the routed block. Its cycle and tables benches pass at every corner. Its area, its device count and its sizing row are open (signoff/pending) |
 | spgen_x1 | spacer generator that remembers the previous spacer | KO RST | S0 NS0 S1 NSL KOR NKOR | not built yet |
 
-th22_x1 is 11 sites wide (5.28 um by 3.78 um, 19.96 um2, as `signoff run` reports it), against 9.07 um2 for the kit's sg13g2_and2_1. Its set and reset stacks are twice the kit's x1 widths and take two fingers each, with the inputs in opposite order in the two fingers, so that A and B each sit once next to the output node. Its keeper is split into one series branch per input. The cell holds 18 drawn transistors for its 14 devices. It is wired in poly and Metal1 only, as the kit's cells are, and doc/cell_template.md describes the template and its wiring rule.
+th22_x1 is 11 sites wide (5.28 um by 3.78 um, 19.96 um2, as `signoff run` reports it), against 9.07 um2 for the kit's sg13g2_and2_1. Its set and reset stacks are twice the kit's x1 widths and take two fingers each, with the inputs in opposite order in the two fingers, so that A and B each sit once next to the output node. Its keeper is split into one series branch per input. The cell holds 18 drawn transistors for its 14 devices. It is wired in poly and Metal1 only, as the kit's cells are, and the cell template guide describes the template and its wiring rule.
 
 mtdreg_x1 is one rail of a dual-rail register. While KO is 1 it passes D to an inner node, and Q shows the spacer that S0 (all-zero) or NSL = 0 (all-one) forces, or D when neither sleep is asserted. When the sleep is released Q shows the captured value, and when KO falls (NKO rises) the rail holds it, whatever D does. KO = 0 with one sleep asserted is legal: Q shows that spacer and the stored value is lost. S0 = 1 with NSL = 0 is illegal, and NKO must be the complement of KO. mtdreg2_x1 is one dual-rail bit: two rails on the same S0, NSL, KO and NKO, drawn as mirror images, so you can also build a bit from two mtdreg_x1.
 
@@ -33,7 +33,7 @@ mtdreg_x1 is one rail of a dual-rail register. While KO is 1 it passes D to an i
 | 1 | 1 | 0 | 1 | 0, and the stored value is lost |
 | 0 | 0 | 0 | 1 | 1, and the stored value is lost |
 
-The release is timed in Liberty: S0 must fall (or NSL rise) at least the stated time before KO falls (or NKO rises), as a non-sequential setup on S0 against KO and on NSL against NKO, characterised with max_capacitance (30 fF) on Q. tests/test_release_sta.py shows OpenSTA passing the order in which KO follows the sleep through a delay gate, and failing the reverse. The 12 devices of the rail live once in cells/parts/rail.py, and both register cells take them from there. The areas below are outline areas, as `signoff run` reports them in the CI run of commit a36bca7 (for sg13g2_dlhq_1, its outline in the kit's LEF), and the device counts are those that the same run's LVS matched.
+The release is timed in Liberty: S0 must fall (or NSL rise) at least the stated time before KO falls (or NKO rises), as a non-sequential setup on S0 against KO and on NSL against NKO, characterised with max_capacitance (30 fF) on Q. At 1.08 V and -40 C, which no Liberty file covers, a release timed by the typical or the slow constraint loses the captured value. tests/test_release_sta.py shows OpenSTA passing the order in which KO follows the sleep through a delay gate, and failing the reverse. The 12 devices of the rail live once in cells/parts/rail.py, and both register cells take them from there. The areas below are outline areas, as `signoff run` reports them in the CI run of commit a36bca7 (for sg13g2_dlhq_1, its outline in the kit's LEF), and the device counts are those that the same run's LVS matched.
 
 | register bit | sites | width | area | devices in LVS | pins |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ You can also run the steps one at a time.
 | `make views` | writes build/verilog/ from models/, with path delays from the typical Liberty |
 | `make block` | places and routes the block from the views in build/ into build/block/ |
 | `make block-mux2` | routes the same block with sg13g2_mux2_1 in place of th22_x1 into build/block_mux2/, for comparison. It is not part of `make` |
-| `make study` | runs the register rail study of doc/mtdreg.md into build/study/ (about 2 minutes on 3 cores). It reads build/extracted/ and build/lib/, and is not part of `make` |
+| `make study` | runs the register rail study into build/study/ (about 2 minutes on 3 cores). It reads build/extracted/ and build/lib/, and is not part of `make` |
 | `make update` | draws, extracts, characterises, writes the views and copies them into cdl/, lef/, lib/ and verilog/ |
 | `make signoff` | runs `signoff run signoff/umdril.toml` |
 | `make clean` | removes build/ |
@@ -111,7 +111,7 @@ mtdreg_x1 up to commit 1e84982 had its KO and NKO pins on the same two columns, 
 
 ## Characterisation
 
-`make liberty` characterises each cell from build/extracted/CELL.spice, the netlist that `signoff extract` writes and that signoff simulates again, at each corner to which signoff/umdril.toml gives a `lib`: typ_1p20V_25C and slow_1p08V_125C. The specification also names fast_1p32V_m40C, at which the benches run but no Liberty is written yet. A trial characterisation at that corner stopped at the leakage operating point of th22_x1 in the hold state A = 0, B = 1, where Y settled at 1.32 V instead of the held 0, so the operating point found the other stable state (signoff/pending, plan:part:fast_corner). The tables of each cell and corner come from one ngspice process with one thread, and each search of a cell's constraints is a job of its own. As many jobs run at once as `nproc` allows, the tables first. The arcs, the states that lead to them and the side states all come from the cell's function in cells/CELL.py, so no cell needs code of its own.
+`make liberty` characterises each cell from build/extracted/CELL.spice, the netlist that `signoff extract` writes and that signoff simulates again, at each corner to which signoff/umdril.toml gives a `lib`: typ_1p20V_25C and slow_1p08V_125C. Each Liberty file holds at its own corner only. The slow corner is not the slowest case of the registers, because at 1.08 V and -40 C (ss models) their release and their delays from KO and D are slower than the slow_1p08V_125C file states. The benches run only at the three corners of the specification, so none of them covers that case. The specification also names fast_1p32V_m40C, at which the benches run but no Liberty is written yet. A trial characterisation at that corner stopped at the leakage operating point of th22_x1 in the hold state A = 0, B = 1, where Y settled at 1.32 V instead of the held 0, so the operating point found the other stable state (signoff/pending, plan:part:fast_corner). The tables of each cell and corner come from one ngspice process with one thread, and each search of a cell's constraints is a job of its own. As many jobs run at once as `nproc` allows, the tables first. The arcs, the states that lead to them and the side states all come from the cell's function in cells/CELL.py, so no cell needs code of its own.
 
 A cell's TEMPLATE names how it is characterised. A gate (the default, th22_x1) runs one transient for each input transition of the index, with a copy of the cell for every related pin and every load, each on its own supply. A register (mtdreg_x1 and mtdreg2_x1) has many more states, so it runs lean. For each related pin and transition, one transient walks the edges that move an output, with a copy at every load, and another walks the edges that move none, at the lightest load only. States that differ only in inputs and nodes that cannot reach any output of the related pin share one edge, so D0 of mtdreg2_x1 is walked from the states of its own rail. th22_x1 keeps the gate template, so its tables stay as they were first characterised.
 
@@ -191,7 +191,7 @@ The figures below come from the command line on commit a9e1d16, at 10 fF on each
 | energy_fj, fast | 198.2 | 177.4 | 126.6 | |
 | fight, fast, all-one (all-zero) sleep | 149.3 (43.3) | 149.9 (43.4) | | |
 
-The fight is most of the difference from the kit's latch. At the typical corner it costs about (79.5 + 23.1) / 2 × 0.6 ≈ 31 fJ of each cycle, and at the fast corner about 58 fJ. mtdreg2_x1 draws 18 fJ more than two mtdreg_x1, because its 54-site layout carries longer wires, on S0 and NSL among others (13.4 and 15.2 fF of pin capacitance in the slow Liberty, against 9.7 and 10.8 fF for two mtdreg_x1). doc/mtdreg.md studies the rail's margins, the fight and retention.
+The fight is most of the difference from the kit's latch. At the typical corner it costs about (79.5 + 23.1) / 2 × 0.6 ≈ 31 fJ of each cycle, and at the fast corner about 58 fJ. mtdreg2_x1 draws 18 fJ more than two mtdreg_x1, because its 54-site layout carries longer wires, on S0 and NSL among others (13.4 and 15.2 fF of pin capacitance in the slow Liberty, against 9.7 and 10.8 fF for two mtdreg_x1). The register rail study gives the rail's margins, the fight and retention.
 
 ### Kit cells
 
@@ -225,7 +225,7 @@ The tables bench (`python3 -m umdril.tables`, run by signoff as `tables` at ever
 
 A corner with no Liberty file has no release constraint, so the bench prints every figure but constraint_failed there and says why, and signoff fails that row. The fast corner has no Liberty yet, so the row stands in signoff/pending.
 
-In `signoff run` on the tree committed as 2d3c04e, every row of Tables 2 and 4, the all-one-spacer row and every release passed at all three corners. glitch_pct was 1.90% (typical), 1.76% (slow) and 2.10% (fast), hold_droop_pct at most 0.009%, and constraint_failed 0 at the typical and slow corners. There the constraint was looked up at 52 to 113 ps on S0 and NSL and 28 to 57 ps on KO and NKO, and stated -75.5 ps (S0) and 83.2 ps (NSL) at the typical corner. doc/mtdreg.md shows that at 96.6 ps on both pins the S0 constraint, interpolated between the 18.6 ps and 516 ps index points, loses a 1 captured during an all-zero sleep, so take the S0 lead from that study until the constraint index is refined. tests/test_tables.py runs the bench on the schematic netlist, where every row passes and constraint_failed is 4 of 4, because the extracted wiring of mtdreg2_x1 (X0 coupled to S0, NSL and Q0) shortens the lead that it needs.
+In `signoff run` on the tree committed as 2d3c04e, every row of Tables 2 and 4, the all-one-spacer row and every release passed at all three corners. glitch_pct was 1.90% (typical), 1.76% (slow) and 2.10% (fast), hold_droop_pct at most 0.009%, and constraint_failed 0 at the typical and slow corners. There the constraint was looked up at 52 to 113 ps on S0 and NSL and 28 to 57 ps on KO and NKO, and stated -75.5 ps (S0) and 83.2 ps (NSL) at the typical corner. The register rail study, section How much lead KO needs, shows that at 96.6 ps on both pins the S0 constraint, interpolated between the 18.6 ps and 516 ps index points, loses a 1 captured during an all-zero sleep, so take the S0 lead from that study until the constraint index is refined. tests/test_tables.py runs the bench on the schematic netlist, where every row passes and constraint_failed is 4 of 4, because the extracted wiring of mtdreg2_x1 (X0 coupled to S0, NSL and Q0) shortens the lead that it needs.
 
 Rows that need spgen_x1 (t3_failed, kor_lag_ps, kor_margin_pct) are not printed yet and stand in signoff/pending.
 
@@ -246,7 +246,7 @@ The routed block shows that the library's row cells abut the kit's cells, that t
 
 The platform's own power grid adds TopMetal1 straps on a 75.6 um pitch, which need a core of about 100 um, so the block has a grid of its own. The kit's decap cells break M1.b, so only plain fill cells are used.
 
-signoff's routed check reads the two results through `[routed]` in signoff/umdril.toml and runs the kit's DRC and LVS on the block. To run it alone, use `signoff run signoff/umdril.toml --only routed -v`. runs/block.md gives the figures of the block at 70% and 55% utilisation, those of the earlier blocks beside the same tree built of sg13g2_mux2_1, and explains the Via1 markers that the earlier th22_x1, wired in horizontal Metal2, caused.
+signoff's routed check reads the two results through `[routed]` in signoff/umdril.toml and runs the kit's DRC and LVS on the block. To run it alone, use `signoff run signoff/umdril.toml --only routed -v`. The routed block report in runs/ gives the figures of the block at 70% and 55% utilisation, those of the earlier blocks beside the same tree built of sg13g2_mux2_1, and explains the Via1 markers that the earlier th22_x1, wired in horizontal Metal2, caused.
 
 ## Tools you need
 

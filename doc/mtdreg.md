@@ -49,6 +49,8 @@ The release of an all-one sleep sets the lead. At 30 fF, KO must fall at least 1
 
 The NSL constraint in the Liberty stores at 96.6 ps. At 30 fF it lies 10.0% (typical) and 11.1% (slow) above the least lead that stores on mtdreg_x1, about half of the 20% that the characterisation puts between the two, and 6.3% and 5.4% on mtdreg2_x1. The S0 constraint does not store at 96.6 ps. Interpolated between the 18.6 ps and 516 ps index points, it states -14.6 ps on mtdreg_x1 where 8.6 ps is needed (typical) and -25.6 ps where 3.1 ps is needed (slow). On mtdreg2_x1 it states -69.5 ps where -57.8 ps is needed (typical) and -106.9 ps where -103.1 ps is needed (slow). Static timing at 96.6 ps can therefore pass a KO that loses a 1 captured during an all-zero sleep. Until the constraint index is refined between 18.6 and 516 ps, take the S0 lead from the table above and not from static timing. At 30 fF on mtdreg_x1, KO must fall at least 8.6 ps after S0 at the typical corner and 3.1 ps after it at the slow corner.
 
+Each Liberty value and each row of the table above holds at its own corner only. At 1.08 V and -40 C, which no Liberty file covers, a release timed by the typical or the slow constraint loses the captured value, so a block that runs there needs its lead from a simulation at that supply and temperature.
+
 The same bench run at the index point itself (18.6 ps on both pins, 30 fF) gives the least storing lead that the Liberty value was derived from (the stated value times the square root of 0.7 for a positive lead, of 1.3 for a negative one), so the error lies in the interpolation and not in the table's points.
 
 | corner | cell | release | this bench | Liberty | least lead behind the Liberty value | difference |
